@@ -1,0 +1,17 @@
+* pq_core: coarse comparator row and residue DAC, the drawn subtraction core
+.subckt pq_core VDD VSS XC1 XC2 XC3 OUTC1 OUTC2 OUTC3 IBC1 IBC2 IBC3
++ B3 B3B B2 B2B T4 T3 T2 T1 T0 IDREF RES DUMP
+
+* coarse row
+XC1 VDD VSS XC1 OUTC1 IBC1 pq_cmp
+XC2 VDD VSS XC2 OUTC2 IBC2 pq_cmp
+XC3 VDD VSS XC3 OUTC3 IBC3 pq_cmp
+
+* residue DAC
+XDAC VDD VSS B3 B3B B2 B2B T4 T3 T2 T1 T0 IDREF RES DUMP pq_dac
+
+* wire estimates, X nodes on short equal runs
+Cx1 XC1 VSS 15f
+Cx2 XC2 VSS 15f
+Cx3 XC3 VSS 15f
+.ends

@@ -1,0 +1,28 @@
+# Posquant build, main job and tests
+CONFIG := signoff/posquant.toml
+SIM_LOG := build/signoff/posquant.sim.ramp/spec/ramp/tt/run.log
+
+.PHONY: all ramp logic test tcltest signoff lock clean
+
+all: ramp
+
+include logic.mk
+
+logic: build/pq_ctrl.vvp build/pq_logic_gates.sp
+
+# Converted ramp at typical, codes printed conversion by conversion
+ramp: build/pq_ctrl.vvp
+	signoff sim $(CONFIG) ramp --corner tt
+	@grep -E '^conversion ' $(SIM_LOG)
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: logic
+	signoff run $(CONFIG); status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+test: logic tcltest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+* calibration: start-up trim search from reset release, then the full-code DAC current
+.include ../analog/pq_adc.sp
+.include ../analog/pq_logic_cosim.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param fclk=20e6 trst=410n
+
+VDD vdd 0 pwl(0 0 200n {vdd})
+Vaux aux 0 pwl(0 0 200n {vdd})
+Iref aux iref pwl(0 0 200n 16u)
+Rref iref 0 20meg
+Cref iref 0 0.5p
+Iin aux iin 0
+Rin iin 0 20meg
+Cin iin 0 0.5p
+Vclk clk 0 pulse(0 {vdd} 300n 0.2n 0.2n {0.5/fclk - 0.2n} {1/fclk})
+Vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
+
+XADC vdd 0 iin iref clk rst_n d3 d2 d1 d0 valid soc cal_done cal_fail pq_adc
+Cd3 d3 0 10f
+Cd2 d2 0 10f
+Cd1 d1 0 10f
+Cd0 d0 0 10f
+Cv valid 0 10f
+Cs soc 0 10f
+Cc cal_done 0 10f
+Cf cal_fail 0 10f
+
+.control
+save v(soc) v(valid) v(cal_done) v(cal_fail) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0) v(xadc.outf1) v(xadc.calsel)
+save @n.xadc.xan.xcore.xdac.xmca.nsg13_lv_pmos[ids] @n.xadc.xan.xcore.xdac.xmcb.nsg13_lv_pmos[ids] @n.xadc.xan.xcore.xdac.xmcc.nsg13_lv_pmos[ids]
+tran 0.1n 3u 0 0.5n
+meas tran vsup find v(vdd) at=300n
+let half = vsup / 2
+let trst = 410n
+meas tran tdone when v(cal_done)=$&half rise=1
+let tend = tdone + 150n
+
+* conversions from reset release to the end of the search
+let cycles = 0
+let t = trst
+while t lt tdone
+  meas tran tnext when v(soc)=$&half rise=1 from=$&t
+  if tnext lt tdone
+    let cycles = cycles + 1
+  end
+  let t = tnext + 1n
+end
+
+* trim code and full-code DAC current once the search is done
+let tread = tdone + 100n
+meas tran t4 find v(xadc.t4) at=$&tread
+meas tran t3 find v(xadc.t3) at=$&tread
+meas tran t2 find v(xadc.t2) at=$&tread
+meas tran t1 find v(xadc.t1) at=$&tread
+meas tran t0 find v(xadc.t0) at=$&tread
+let trim = 16 * (t4 gt half) + 8 * (t3 gt half) + 4 * (t2 gt half) + 2 * (t1 gt half) + (t0 gt half)
+let ifull = @n.xadc.xan.xcore.xdac.xmca.nsg13_lv_pmos[ids] + @n.xadc.xan.xcore.xdac.xmcb.nsg13_lv_pmos[ids] + @n.xadc.xan.xcore.xdac.xmcc.nsg13_lv_pmos[ids]
+meas tran idac avg ifull from=$&tdone to=$&tread
+meas tran valid_during find v(valid) at=$&tdone
+meas tran fail find v(cal_fail) at=$&tread
+let dac_ua = abs(idac) * 1e6
+let signed_error_lsb = (abs(idac) - 48u) / 4u
+let gain_error_lsb = abs(signed_error_lsb)
+echo "trim_code = $&trim"
+echo "dac_full_ua = $&dac_ua"
+echo "valid_before_done = $&valid_during"
+echo "cal_fail_level = $&fail"
+echo "signed_gain_error_lsb = $&signed_error_lsb"
+echo "cycles = $&cycles"
+echo "gain_error_lsb = $&gain_error_lsb"
+.endc
+.end

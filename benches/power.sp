@@ -1,0 +1,53 @@
+* power: whole converter with the control logic as sg13g2 gates, four mid-scale conversions after calibration
+.include ../analog/pq_adc.sp
+.include $ROOT/build/pq_logic_gates.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param fclk=20e6 trst=410n iin=34u
+
+VDD vdd 0 pwl(0 0 200n {vdd})
+Vaux aux 0 pwl(0 0 200n {vdd})
+Vrefs aux refs 0
+Iref refs iref pwl(0 0 200n 16u)
+Rref iref 0 20meg
+Cref iref 0 0.5p
+Iin aux iin pwl(0 0 200n {iin})
+Rin iin 0 20meg
+Cin iin 0 0.5p
+Vclk clk 0 pulse(0 {vdd} 300n 0.2n 0.2n {0.5/fclk - 0.2n} {1/fclk})
+Vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
+
+XADC vdd 0 iin iref clk rst_n d3 d2 d1 d0 valid soc cal_done cal_fail pq_adc
+Cd3 d3 0 10f
+Cd2 d2 0 10f
+Cd1 d1 0 10f
+Cd0 d0 0 10f
+Cv valid 0 10f
+Cs soc 0 10f
+Cc cal_done 0 10f
+Cf cal_fail 0 10f
+
+.control
+save v(soc) v(cal_done) v(d3) v(d2) v(d1) v(d0) i(VDD) i(Vrefs)
+tran 0.1n 2.4u 0 0.5n
+meas tran vsup find v(vdd) at=300n
+let half = vsup / 2
+meas tran tdone when v(cal_done)=$&half rise=1
+meas tran t1 when v(soc)=$&half rise=1 from=$&tdone
+let t5 = t1 + 400n
+meas tran ivdd avg i(VDD) from=$&t1 to=$&t5
+meas tran iref avg i(Vrefs) from=$&t1 to=$&t5
+let tread = t1 + 395n
+meas tran v3 find v(d3) at=$&tread
+meas tran v2 find v(d2) at=$&tread
+meas tran v1 find v(d1) at=$&tread
+meas tran v0 find v(d0) at=$&tread
+let code = 8 * (v3 gt half) + 4 * (v2 gt half) + 2 * (v1 gt half) + (v0 gt half)
+let core_ua = -ivdd * 1e6
+let ref_ua = iref * 1e6
+let power_mw = (-ivdd + iref) * vsup * 1e3
+echo "mid_scale_code = $&code"
+echo "supply_ua = $&core_ua"
+echo "reference_ua = $&ref_ua"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,101 @@
+* ramp: whole converter from supply ramp and calibration through a 0 to 66 uA staircase
+.include ../analog/pq_adc.sp
+.include ../analog/pq_logic_cosim.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param fclk=20e6 tconv={2/fclk} tstart=2.0u steps=67
+
+* supplies, the bench's own sources hang off aux
+VDD vdd 0 pwl(0 0 200n {vdd})
+Vaux aux 0 pwl(0 0 200n {vdd})
+
+* 16 uA reference and staircase input, one step a conversion with 1 ns edges
+Iref aux iref pwl(0 0 200n 16u)
+Rref iref 0 20meg
+Cref iref 0 0.5p
+Bin aux iin_src I = 1u * max(0, min(steps - 1, floor((time - tstart) / tconv) - 1 + min(1, ((time - tstart) / tconv - floor((time - tstart) / tconv)) * tconv / 1n)))
+Vin iin_src iin 0
+Rin iin 0 20meg
+Cin iin 0 0.5p
+
+* clock and reset
+Vclk clk 0 pulse(0 {vdd} 300n 0.2n 0.2n {0.5/fclk - 0.2n} {1/fclk})
+Vrst rst_n 0 pwl(0 0 410n 0 410.2n {vdd})
+
+XADC vdd 0 iin iref clk rst_n d3 d2 d1 d0 valid soc cal_done cal_fail pq_adc
+
+* next-stage loads
+Cd3 d3 0 10f
+Cd2 d2 0 10f
+Cd1 d1 0 10f
+Cd0 d0 0 10f
+Cv valid 0 10f
+Cs soc 0 10f
+Cc cal_done 0 10f
+Cf cal_fail 0 10f
+
+.control
+save v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) v(cal_fail) i(Vin)
+tran 0.1n 9u 0 0.5n
+meas tran vsup find v(vdd) at=300n
+let half = vsup / 2
+meas tran tcal when v(cal_done)=$&half rise=1
+meas tran tsoc0 when v(soc)=$&half rise=1 from=$&tcal
+
+* one conversion per SOC edge, code read after the output update
+let k = 0
+let faults = 0
+let moved = 0
+let backwards = 0
+let far = 0
+let codes = vector(16)
+let seen = codes * 0
+let previous = -1
+let tend = 9u
+let tsoc = tsoc0
+while tsoc + 97n lt tend
+  let tfirst = tsoc + 2n
+  let tread = tsoc + 95n
+  meas tran ia find i(Vin) at=$&tfirst
+  meas tran ib find i(Vin) at=$&tread
+  meas tran v3 find v(d3) at=$&tread
+  meas tran v2 find v(d2) at=$&tread
+  meas tran v1 find v(d1) at=$&tread
+  meas tran v0 find v(d0) at=$&tread
+  meas tran vv find v(valid) at=$&tread
+  let code = 8 * (v3 gt half) + 4 * (v2 gt half) + 2 * (v1 gt half) + (v0 gt half)
+  let ideal = floor(ia / 4u + 1e-6)
+  if ideal gt 15
+    let ideal = 15
+  end
+  let input = ia * 1e6
+  echo "conversion $&k input $&input uA code $&code"
+  if vv lt half
+    let far = far + 1
+    echo "conversion $&k invalid"
+  end
+  if abs(ib - ia) gt 0.1u
+    let moved = moved + 1
+  end
+  if code lt previous
+    let backwards = backwards + 1
+  end
+  if abs(code - ideal) gt 1
+    let far = far + 1
+  end
+  let seen = seen + (codes eq code)
+  let previous = code
+  let k = k + 1
+  let tsoc = tsoc + 100n
+end
+let missing = 16 - mean(seen gt 0) * 16
+let faults = missing + backwards + far + moved
+meas tran failed find v(cal_fail) at=$&tend
+echo "conversions = $&k"
+echo "missing_codes = $&missing"
+echo "decreasing_steps = $&backwards"
+echo "misplaced_codes = $&far"
+echo "input_moved = $&moved"
+echo "cal_fail_level = $&failed"
+echo "code_faults = $&faults"
+.endc
+.end

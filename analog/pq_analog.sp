@@ -5,10 +5,10 @@
 
 * references and biases
 XREF VDD VSS IREF CALSEL CALSELB XC1 XC2 XC3 XF1 XF2 XF3 ICAL IBIN IDREF
-+ IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBRES pq_refbank
++ IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBRES VNC VNX pq_refbank
 
 * input mirror, copies meet the references at the X nodes
-XIN VDD VSS IIN ICAL CALSEL CALSELB IBIN XC1 XC2 XC3 RES pq_inmirror
+XIN VDD VSS IIN ICAL CALSEL CALSELB IBIN XC1 XC2 XC3 RES VNC VNX pq_inmirror
 
 * coarse row and residue DAC
 XCORE VDD VSS XC1 XC2 XC3 OUTC1 OUTC2 OUTC3 IBC1 IBC2 IBC3

@@ -27,7 +27,7 @@ Cc cal_done 0 10f
 Cf cal_fail 0 10f
 
 .control
-save v(soc) v(cal_done) v(d3) v(d2) v(d1) v(d0) i(VDD) i(Vrefs)
+save v(vdd) v(soc) v(cal_done) v(d3) v(d2) v(d1) v(d0) i(VDD) i(Vrefs)
 tran 0.1n 2.4u 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2

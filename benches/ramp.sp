@@ -2,7 +2,7 @@
 .include ../analog/pq_adc.sp
 .include ../analog/pq_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param fclk=20e6 tconv={2/fclk} tstart=2.0u steps=67
+.param fclk=20e6 tconv={2 / fclk} tstart={300n + 29 / fclk + 2n} steps=67
 
 * supplies, the bench's own sources hang off aux
 VDD vdd 0 pwl(0 0 200n {vdd})
@@ -34,7 +34,7 @@ Cc cal_done 0 10f
 Cf cal_fail 0 10f
 
 .control
-save v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) v(cal_fail) i(Vin)
+save v(vdd) v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) v(cal_fail) i(Vin) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0)
 tran 0.1n 9u 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
@@ -53,7 +53,7 @@ let previous = -1
 let tend = 9u
 let tsoc = tsoc0
 while tsoc + 97n lt tend
-  let tfirst = tsoc + 2n
+  let tfirst = tsoc + 5n
   let tread = tsoc + 95n
   meas tran ia find i(Vin) at=$&tfirst
   meas tran ib find i(Vin) at=$&tread
@@ -90,6 +90,14 @@ end
 let missing = 16 - mean(seen gt 0) * 16
 let faults = missing + backwards + far + moved
 meas tran failed find v(cal_fail) at=$&tend
+meas tran t4 find v(xadc.t4) at=$&tend
+meas tran t3 find v(xadc.t3) at=$&tend
+meas tran t2 find v(xadc.t2) at=$&tend
+meas tran t1 find v(xadc.t1) at=$&tend
+meas tran t0 find v(xadc.t0) at=$&tend
+let trim = 16 * (t4 gt half) + 8 * (t3 gt half) + 4 * (t2 gt half) + 2 * (t1 gt half) + (t0 gt half)
+echo "trim_code = $&trim"
+echo "first_soc_ns = $&tsoc0"
 echo "conversions = $&k"
 echo "missing_codes = $&missing"
 echo "decreasing_steps = $&backwards"

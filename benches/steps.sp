@@ -29,14 +29,14 @@ Cc cal_done 0 10f
 Cf cal_fail 0 10f
 
 .control
-save v(vdd) v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) i(Vin)
+save v(vdd) v(clk) v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) i(Vin)
 * clock period from the clock itself, since parameters do not reach this section
 tran 0.1n 390n
 meas tran rise1 when v(clk)=0.3 rise=1
 meas tran rise2 when v(clk)=0.3 rise=2
 let tclk = rise2 - rise1
 let tconv = 2 * tclk
-let socperiods = 30
+let socperiods = 29
 let tsoc0 = rise1 + socperiods * tclk
 
 * quasi-static sweep, 0 to 66 uA in 0.5 uA steps, one step a conversion, 1 ns edges

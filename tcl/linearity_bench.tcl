@@ -147,11 +147,6 @@ catch {close $ngspice}
 close $log
 
 puts "trim_code = $found"
-puts "dnl_raw_lsb = [dict get $raw dnl_max]"
-puts "dnl_cal_lsb = [dict get $cal dnl_max]"
-puts "inl_cal_lsb = [dict get $cal inl_max]"
-puts "dnl_below_lsb = [dict get $below dnl_max]"
-puts "hysteresis_max_ua = [dict get $cal hysteresis_max]"
-foreach {name boundary} {dnl_cal_3_4 4 dnl_cal_7_8 8 dnl_cal_11_12 12} {
-    puts "$name = [dict get $cal boundary $boundary]"
-}
+puts [pq_linearity::report $raw raw]
+puts [pq_linearity::report $cal cal]
+puts [pq_linearity::report $below below]

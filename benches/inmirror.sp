@@ -1,0 +1,199 @@
+* pq_inmirror and pq_refbank step and bias testbench
+.param iref=16u
+
+* supplies, the blocks under test on their own rail
+Vdut VDDT 0 {vdd}
+Vbench VDDB 0 {vdd}
+
+* reference current, bench source with real impedance
+Iref VDDB IREF {iref}
+Rref IREF 0 20meg
+Cref IREF 0 0.5p
+
+* input sequence: each step starts from a settled level, 300 ns apart
+Iin 0 IIN PWL(0 64u 0.3u 64u 0.3002u 14u 0.6u 14u 0.6002u 0 0.9u 0 0.9002u 18u
++ 1.2u 18u 1.2002u 0 1.5u 0 1.5002u 50u 1.8u 50u 1.8002u 70u 2.1u 70u 2.1002u 46u
++ 2.4u 46u 2.4002u 52u 2.7u 52u 2.7002u 0 3.7u 0 3.7002u 6u 4.0u 6u 4.0002u 48u)
+Rin IIN 0 20meg
+Cin IIN 0 0.5p
+
+* calibration select, 200 ps edges
+Vcal CALSEL 0 PWL(0 0 4.3u 0 4.3002u {vdd})
+Vcalb CALSELB 0 PWL(0 {vdd} 4.3u {vdd} 4.3002u 0)
+
+* blocks under test
+XBANK VDDT 0 IREF CALSEL CALSELB RC1 RC2 RC3 RF1 RF2 RF3 ICAL IBIN IDREF
++ IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBRES VNC VNX pq_refbank
+XMIR VDDT 0 IIN ICAL CALSEL CALSELB IBIN OC1 OC2 OC3 ORES VNC VNX pq_inmirror
+
+* copy loads, stand-ins for the X nodes and the residue node
+VL1 XL1 0 0.5
+RL1 XL1 OC1 1k
+CL1 OC1 0 50f
+VL2 XL2 0 0.5
+RL2 XL2 OC2 1k
+CL2 OC2 0 50f
+VL3 XL3 0 0.5
+RL3 XL3 OC3 1k
+CL3 OC3 0 50f
+VLR XLR 0 0.5
+RLR XLR ORES 1k
+CLR ORES 0 50f
+
+* reference loads
+VR1 RC1 0 0.5
+VR2 RC2 0 0.5
+VR3 RC3 0 0.5
+VF1 RF1 0 0.5
+VF2 RF2 0 0.5
+VF3 RF3 0 0.5
+
+* bias loads, diodes like the ones in pq_cmp, pq_resmirror and pq_dac
+XLB1 IBC1 IBC1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB2 IBC2 IBC2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB3 IBC3 IBC3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB4 IBC4 IBC4 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB5 IBC5 IBC5 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB6 IBC6 IBC6 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLBR IBRES IBRES 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLDR IDREF IDREF VDDB VDDB sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* second bank for the reference figures, every output held at 0.5 V
+Iref2 VDDB IREF2 {iref}
+Rref2 IREF2 0 20meg
+Cref2 IREF2 0 0.5p
+XMEAS VDDB 0 IREF2 CALSEL CALSELB MC1 MC2 MC3 MF1 MF2 MF3 MCAL MBIN MDREF
++ MB1 MB2 MB3 MB4 MB5 MB6 MBRES MNC MNX pq_refbank
+VM1 MC1 0 0.5
+VM2 MC2 0 0.5
+VM3 MC3 0 0.5
+VMF1 MF1 0 0.5
+VMF2 MF2 0 0.5
+VMF3 MF3 0 0.5
+VMCAL MCAL 0 0.5
+VMBIN MBIN 0 0.5
+VMDREF MDREF 0 0.5
+VMB1 MB1 0 0.5
+VMB2 MB2 0 0.5
+VMB3 MB3 0 0.5
+VMB4 MB4 0 0.5
+VMB5 MB5 0 0.5
+VMB6 MB6 0 0.5
+VMBRES MBRES 0 0.5
+
+.control
+set num_threads=1
+save i(vl1) i(vl2) i(vl3) i(vlr) i(vdut) i(vm1) i(vm2) i(vm3) i(vmf1) i(vmf2) i(vmf3) i(vmcal) i(vmbin) i(vmdref) i(vmb1) i(vmbres) v(vnc) v(vnx)
+tran 0.1n 4.7u 0 0.5n
+
+* copy currents into the block
+let c1 = -i(vl1)
+let c2 = -i(vl2)
+let c3 = -i(vl3)
+let cr = -i(vlr)
+let ind = vector(length(time))
+
+* settling: last time any copy is more than 1 uA from its value at the end of the window
+let starts = vector(6)
+let starts[0] = 0.3u
+let starts[1] = 0.9u
+let starts[2] = 1.5u
+let starts[3] = 2.1u
+let starts[4] = 2.7u
+let starts[5] = 3.7u
+let ends = starts + 0.299u
+let ends[4] = 3.699u
+let settle = vector(6)
+let k = 0
+while k < 6
+  let t0 = starts[k]
+  let t1 = ends[k]
+  let last = vecmax(ind * (time le t1))
+  let f1 = c1[last]
+  let f2 = c2[last]
+  let f3 = c3[last]
+  let fr = cr[last]
+  let win = (time ge t0) & (time le t1)
+  let off = (abs(c1 - f1) gt 1u) | (abs(c2 - f2) gt 1u) | (abs(c3 - f3) gt 1u) | (abs(cr - fr) gt 1u)
+  let settle[k] = (vecmax(win * off * time) - t0) * 1e9
+  if settle[k] lt 0
+    let settle[k] = 0
+  end
+  let k = k + 1
+end
+let s0 = settle[0]
+echo settle_64_14_ns = $&s0
+let s1 = settle[1]
+echo settle_0_18_ns = $&s1
+let s2 = settle[2]
+echo settle_0_50_ns = $&s2
+let s3 = settle[3]
+echo settle_70_46_ns = $&s3
+let s4 = settle[4]
+echo settle_52_0_ns = $&s4
+let s5 = settle[5]
+echo settle_0_6_ns = $&s5
+let worst = vecmax(settle)
+echo settle_ns = $&worst
+
+* static values at 48 uA in (4.29 us) and with CALSEL high (4.69 us)
+let pa = vecmax(ind * (time le 4.29u))
+let pb = vecmax(ind * (time le 4.69u))
+
+* copy error at 48 uA, the largest of the four copies against 48 + 4 uA
+let errs = vector(4)
+let errs[0] = c1[pa] - 52u
+let errs[1] = c2[pa] - 52u
+let errs[2] = c3[pa] - 52u
+let errs[3] = cr[pa] - 52u
+let big = vecmax(abs(errs))
+let cerr = errs[0]
+let ix = 0
+while ix < 4
+  if abs(errs[ix]) ge big
+    let cerr = errs[ix]
+  end
+  let ix = ix + 1
+end
+let cerr_ua = cerr * 1e6
+echo copy_error_ua = $&cerr_ua
+
+* supply current of both blocks
+let supply = -i(vdut)[pa] * 1e6
+echo supply_ua = $&supply
+
+* calibration path
+let ical_copy = c3[pb] * 1e6
+echo ical_copy_ua = $&ical_copy
+
+* reference bank at 0.5 V loads
+let rc1 = i(vm1)[pb] * 1e6
+let rc2 = i(vm2)[pb] * 1e6
+let rc3 = i(vm3)[pb] * 1e6
+let rf1 = -i(vmf1)[pb] * 1e6
+let rf2 = -i(vmf2)[pb] * 1e6
+let rf3 = -i(vmf3)[pb] * 1e6
+let ical = i(vmcal)[pb] * 1e6
+let icaloff = i(vmcal)[pa] * 1e6
+let ibin = i(vmbin)[pb] * 1e6
+let idref = -i(vmdref)[pb] * 1e6
+let ibc1 = i(vmb1)[pb] * 1e6
+let ibres = i(vmbres)[pb] * 1e6
+let vncv = v(vnc)[pa]
+let vnxv = v(vnx)[pa]
+echo rc1_ua = $&rc1
+echo rc2_ua = $&rc2
+echo rc3_ua = $&rc3
+echo rf1_ua = $&rf1
+echo rf2_ua = $&rf2
+echo rf3_ua = $&rf3
+echo ical_ua = $&ical
+echo ical_off_ua = $&icaloff
+echo ibin_ua = $&ibin
+echo idref_ua = $&idref
+echo ibc1_ua = $&ibc1
+echo ibres_ua = $&ibres
+echo vnc_v = $&vncv
+echo vnx_v = $&vnxv
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed in two rounds by reading the specification and the plan and working concrete
+cases through them. The first round (R1 to R13) was taken into the plan before any circuit was
+drawn. The second round (S1 to S3) came after the first blocks existed. Each finding below names its
+failing case, its severity, what was done about it, and the test or run that covers it. "Open" means
+the fix or its test is not yet in place, and the item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - pq_cmp's OUT is high for positive net current into X, which at a coarse node is the reference
+       minus the input. Fed raw, the encoder gives code 12 at 2 uA and code 3 at 62 uA, while
+       calibration still passes because F1 has the right sense.
+     - pq_ctrl takes Ck = !OUTk and Fk = OUTk. The model will take each row's sense from the
+       comparator bench.
+     - ramp bench (every code of a 0 to 66 uA staircase); comparator bench prints OUT's sense for
+       both current directions. The logic-bench cases at 2, 18, 33 and 62 uA come with the logic rows.
+   * - R2
+     - serious
+     - Residue 10 ns plus decision 15 ns plus setup is more than the 25 ns fine phase, and the fine
+       comparator starts from the phase-1 overload (+66 uA at 70 uA in). At ss, 50 uA reads 13.
+     - Phase 3 budget of 1 ns logic, 6 ns residue, 14 ns decision and 0.5 ns setup. The comparator's
+       X stage carries the overload, the decision is timed from the worst overload, and bridge delays
+       come from the slow Liberty.
+     - comparator bench (fine from +66 to -2 uA, coarse from +48 to -2 and -54 to +2 uA, see S3);
+       steps bench cases at 14, 18, 46 and 50 uA after a 70 uA and a 0 uA conversion.
+   * - R3
+     - serious
+     - For a shared mirror gate, settling time times copy variance is fixed. At 0.3 % copy sigma a
+       64 to 14 uA step leaves OC1 above 16 uA at the end of a 25 ns phase 1.
+     - The input mirror and the coarse decision share phases 1 and 2 (50 ns). Copy sigma 0.25 uA at
+       48 uA, copies within 1 uA 35 ns after any step.
+     - inmirror bench (64 to 14, 0 to 18, 0 to 50, 70 to 46 and 52 to 0 uA); the same steps in the
+       steps bench.
+   * - R4
+     - serious
+     - Matched PMOS copies put about 0.85 pF on RES, and 54 to 6 uA takes about 19 ns at ss_cold
+       against 10 ns.
+     - The plan's gate follower was replaced (see S2) by a plain diode with smaller copies and an
+       8 uA local standing current, which doubles the diode's gm near the fine thresholds.
+     - residue bench at 48.5 and 50 uA from a phase 1 at IIN plus bias.
+   * - R5
+     - serious
+     - Each calibration trial starts with F1 railed by the phase-1 overload, so F1 reads a stale
+       sign, and a nominal part ends at trim 20 or 21.
+     - The DAC stays at full code in all phases while calibrating, and F1 is read at the end of the
+       second conversion of each trial (11 conversions).
+     - calibration bench (trim code and full-code DAC current); linearity bench runs the same trial
+       sequence and prints its trim code.
+   * - R6
+     - serious
+     - The search keeps a bit while F1 is high, so it rounds down by up to one step (0.48 uA at full
+       code), and with hysteresis the error at code 11 reaches 0.69 LSB.
+     - ICAL carries half a trim step more (52.24 uA), so the search rounds to nearest.
+     - linearity bench prints DNL at codes 3/4, 7/8 and 11/12 and a case with the trim one code
+       below the found one.
+   * - R7
+     - serious
+     - The comparators are bistable within their hysteresis, so an operating point returns either
+       state and a threshold can land anywhere in a band as wide as the hysteresis.
+     - Thresholds come from slow transient ramps up and down in one ngspice process a sample, as the
+       mean of the two trip points, with the hysteresis printed beside it.
+     - linearity bench; the DNL and INL tests in tests/linearity.test use up and down trip lists.
+   * - R8
+     - minor
+     - With a gain error beyond the trim range the search ends at 0 or 31 and CAL_DONE still rises.
+     - CAL_FAIL rises when the search ends at 0 or 31.
+     - the bridge deck and the Icarus self-check of pq_ctrl; the model case comes with the logic rows.
+   * - R9
+     - minor
+     - D and VALID update during calibration, and the first conversion after CALSEL falls sees the
+       mirror recovering from 52 uA.
+     - VALID stays low until CAL_DONE, and that first conversion is dropped.
+     - calibration bench prints VALID before CAL_DONE; ramp bench counts an invalid conversion as a
+       fault.
+   * - R10
+     - minor
+     - d_cosim's default bridge levels turn a mid-swing comparator output into x, which Icarus reads
+       as false.
+     - Input bridges switch at VDD/2, outputs drive 0 and VDD, delays from the slow Liberty.
+     - bridge deck with F1 held at VDD/2 across a sampling edge.
+   * - R11
+     - minor
+     - A bench on a fixed schedule can step the input at phase 3 if reset is released in the other
+       half of a conversion.
+     - pq_ctrl drives SOC high in phase 1, and the benches place their steps on SOC.
+     - ramp and steps benches read SOC and count any conversion whose input moved.
+   * - R12
+     - minor
+     - The power table under-counted the residue path (about 166 uA at mid-scale, not 110 uA).
+     - Table corrected.
+     - power bench.
+   * - R13
+     - minor
+     - One CI run was estimated at about 35 minutes on 8 cores.
+     - Power bench cut to calibration and four conversions.
+     - wall times of the first whole sign-off run.
+   * - S1
+     - serious
+     - After a long zero input the input mirror's diode discharges its own gate, and the first
+       small input after it (6 uA) is still recharging the gate when the fine row decides.
+     - A 4 uA standing bias IB flows in the mirror's diode and in every copy, and the coarse and
+       fine references carry the same IB.
+     - inmirror bench case 0 to 6 uA after 1 us at 0 uA.
+   * - S2
+     - serious
+     - The residue mirror's gate follower stacks a gate-source voltage on the mirror's own. At ss,
+       1.08 V and -20 C neither follower polarity leaves headroom for the DAC cascodes or the input
+       copy.
+     - No follower. RES is the diode's own node, and speed comes from the 8 uA standing current in
+       pq_resmirror instead (the amplifier of the suggested fix was not built).
+     - residue bench; its headroom at the slow corners is open until run there.
+   * - S3
+     - serious
+     - At a coarse X node the net current runs from -54 uA (70 uA in) to +48 uA (0 uA in), not
+       -16 to +54 uA, so the worst coarse recovery (70 uA then 14 uA) was never timed.
+     - The coarse overload is -54 to +48 uA into X, and the decision is timed to a 2 uA opposite
+       overdrive from both ends, the longer reported.
+     - comparator bench cases decide_coarse_up and decide_coarse_down.

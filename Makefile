@@ -10,6 +10,12 @@ include logic.mk
 
 logic: build/pq_ctrl.vvp build/pq_logic_gates.sp
 
+# Generated netlists, compared with the committed copies by the sign-off run
+build/pq_refbank.sp: tools/gen_refbank.tcl
+	mkdir -p build
+	tclsh tools/gen_refbank.tcl > $@
+
+
 # Converted ramp at typical, codes printed conversion by conversion
 ramp: build/pq_ctrl.vvp
 	signoff sim $(CONFIG) ramp --corner tt
@@ -18,7 +24,7 @@ ramp: build/pq_ctrl.vvp
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: logic
+signoff: logic build/pq_refbank.sp
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 

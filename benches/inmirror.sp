@@ -157,6 +157,8 @@ while ix < 4
 end
 let cerr_ua = cerr * 1e6
 echo copy_error_ua = $&cerr_ua
+let cerr_abs_ua = abs(cerr) * 1e6
+echo copy_error_abs_ua = $&cerr_abs_ua
 
 * supply current of both blocks
 let supply = -i(vdut)[pa] * 1e6

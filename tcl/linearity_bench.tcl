@@ -19,6 +19,7 @@ set out [open $deck w]
 puts $out "* linearity at $::env(SIGNOFF_CORNER)"
 puts $out ".include $::env(SIGNOFF_HEADER)"
 puts $out ".include $::env(SIGNOFF_NETLIST)"
+puts $out ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 puts $out ".include [file join $root benches linearity_static.sp]"
 puts $out ".end"
 close $out
@@ -42,10 +43,10 @@ proc ask {commands} {
     set lines {}
     while {[gets $ngspice line] >= 0} {
         puts $log $line
-        if {[string match "*@@end*" $line]} {
+        if {[string trim $line] eq "@@end"} {
             return $lines
         }
-        if {[regexp {(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector} $line]} {
+        if {[regexp {(?i)^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|interrupted due to error|no such vector|unknown subckt} $line]} {
             flush $log
             fail "ngspice: $line"
         }
@@ -86,7 +87,7 @@ foreach bit {16 8 4 2 1} {
     set trial [expr {$code | $bit}]
     set commands [list "alterparam callvl=$vdd" "alterparam b3lvl=$vdd" "alterparam b2lvl=$vdd" \
         "alterparam ilo=0" "alterparam ihi=0"]
-    lappend commands {*}[trim_params $previous $trial] reset "tran 0.1n 210n" \
+    lappend commands {*}[trim_params $previous $trial] reset "tran 1n 210n" \
         "meas tran f1 find v(outf1) at=210n"
     set f1 [value [ask $commands] f1]
     if {$f1 > $vdd / 2.0} {
@@ -115,7 +116,7 @@ proc transitions {trim} {
         set commands [list "alterparam callvl=0" "alterparam b3lvl=[level [expr {$dac >= 2}]]" \
             "alterparam b2lvl=[level [expr {$dac % 2}]]" \
             "alterparam ilo=[expr {$center - 4.0}]u" "alterparam ihi=[expr {$center + 4.0}]u"]
-        lappend commands {*}[trim_params $trim $trim] reset "tran 0.2n 860n" \
+        lappend commands {*}[trim_params $trim $trim] reset "tran 2n 860n" \
             "meas tran tfirst when v($node)=[expr {$vdd / 2.0}] cross=1 from=20n" \
             "meas tran tsecond when v($node)=[expr {$vdd / 2.0}] cross=2 from=20n" \
             {meas tran iup find i(Vin) at=tfirst} {meas tran idown find i(Vin) at=tsecond} \

@@ -10,3 +10,57 @@ at 1.08 V. The cause was the diode's low gm at a final current of 6 uA (residue 
 gate load. The copies were narrowed to 4u/1u and an 8 uA local standing current was added, drawn from RES and
 taken off every copy again by matched long NMOS sinks. The same case then settled in 7.3 ns at tt with RES at
 0.56 V (transistor-level design deck of the DAC and residue mirror with stand-in loads, not yet a sign-off bench).
+
+## Input mirror copies low at ss_hot
+
+The copies were 0.5 to 1.7 uA low at ss_hot, because the diode-side cascode drain followed the gate up to 0.9 V
+while the copies sat at 0.4 to 0.5 V, and the near-triode bottom devices left the cascodes little output
+resistance. An extra diode-side cascode on VNX now holds that drain near 0.5 V (inmirror bench, all four corners).
+
+## Input mirror overshoot on a 0 to 50 uA step
+
+The step overshot by 3 uA with a 110 ns tail at tt. The copy cascode sources swung about 0.2 V and kicked VNC
+through large cascode gates into a 4 uA bias diode. The cascodes were cut to 24/1, the VNC and VNX biases raised
+to 8 uA and decoupled with MOS capacitors (inmirror bench at tt).
+
+## PMOS references disturbed by switching ICAL
+
+Every PMOS reference was 2.5 % high for over 400 ns after CALSEL switched, because turning ICAL on and off by its
+cascode gate dumped charge onto the shared PMOS master gate. ICAL now stays on and is steered between its pin
+and a dump diode (inmirror bench at tt).
+
+## Half trim step off over corners
+
+The 0.24 uA half step came out 0.15 to 0.35 uA, because seventeen units in series ran at another current
+density than their cascode. A local mirror of seventeen equal diode stacks sharing 4 uA, with an eighteenth
+copying one share, gives 0.21 to 0.23 uA over the corners (inmirror bench, four corners).
+
+## ICAL copy low at ss_hot
+
+The ICAL copy was 1 to 3.8 uA low at ss_hot. The ICAL pin rose to about 0.77 V and the bank's PMOS cascode ran
+out of headroom. Wider mirror bottoms (8/3) lower the gate voltage and the steering switches were made four
+times wider (inmirror bench at ss_hot).
+
+## NMOS references 1 % high
+
+The fine references were 1 % high because 16/1 cascodes had too little output resistance with the master drain
+at 0.36 V and the outputs at 0.5 V. The cascodes are now 48/1 (inmirror bench at tt).
+
+## Input mirror slow after a step to zero
+
+After a 52 to 0 uA step the copies need 51 to 73 ns to come within 1 uA (35 ns limit), and the other steps 26 to
+45 ns at ss_hot. The tail is the diode's gm at its final 4 uA discharging the gate node, on which the detector's
+0.5 pF also sits. Not fixed yet. The candidates are a larger standing current with matched sources returning it
+at each copy, or an input buffer that isolates the detector's capacitance, which did not fit in 1.08 V as tried.
+
+## Control logic: reset and the x check
+
+A reset held from time zero gives Icarus no event, so the asynchronous-reset flops stayed x until the first clock
+edge. Every bench keeps RST_N low across at least one CLK edge. Icarus's `$isunknown` on a concatenation returned 1
+for known values, so the self-check uses a reduction XOR compared with x instead.
+
+## B3 reaches the DAC 1.3 ns after the clock edge in the d_cosim view
+
+The d_cosim view stacks the slow-Liberty receiver, flop and gate delays at every corner, which gives 1.29 to 1.34 ns
+from the clock edge to B3 (bridge deck, four corners), over the 1 ns allowed for logic in phase 3. The gate view
+measures 0.43 ns at tt and 0.51 ns at ss_cold. The pessimistic delays are kept, and the residue benches see them.

@@ -2,7 +2,7 @@
 .include ../analog/pq_adc.sp
 .include ../analog/pq_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param fclk=20e6 trst=410n
+.param fclk=20e6 trst={300n + 44.2 / fclk}
 
 VDD vdd 0 pwl(0 0 200n {vdd})
 Vaux aux 0 pwl(0 0 200n {vdd})
@@ -26,12 +26,12 @@ Cc cal_done 0 10f
 Cf cal_fail 0 10f
 
 .control
-save v(vdd) v(soc) v(valid) v(cal_done) v(cal_fail) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0) v(xadc.outf1) v(xadc.calsel)
+save v(vdd) v(rst_n) v(soc) v(valid) v(cal_done) v(cal_fail) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0) v(xadc.outf1) v(xadc.calsel) v(xadc.xan.res) v(xadc.xan.xf1) v(clk) v(xadc.b3) v(xadc.b2) v(xadc.xan.vnc) v(xadc.xan.vnx) v(xadc.xan.ical) v(iref) v(xadc.xan.xref.pg) v(xadc.xan.xc3) v(xadc.xan.xin.m)
 save @n.xadc.xan.xcore.xdac.xmca.nsg13_lv_pmos[ids] @n.xadc.xan.xcore.xdac.xmcb.nsg13_lv_pmos[ids] @n.xadc.xan.xcore.xdac.xmcc.nsg13_lv_pmos[ids]
-tran 0.1n 3u 0 0.5n
+tran 0.1n 4.2u 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
-let trst = 410n
+meas tran trst when v(rst_n)=0.5 rise=1
 meas tran tdone when v(cal_done)=$&half rise=1
 let tend = tdone + 150n
 

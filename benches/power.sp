@@ -2,7 +2,7 @@
 .include ../analog/pq_adc.sp
 .include $ROOT/build/pq_logic_gates.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param fclk=20e6 trst=410n iin=34u
+.param fclk=20e6 trst={300n + 44.2 / fclk} iin=34u
 
 VDD vdd 0 pwl(0 0 200n {vdd})
 Vaux aux 0 pwl(0 0 200n {vdd})
@@ -28,7 +28,7 @@ Cf cal_fail 0 10f
 
 .control
 save v(vdd) v(soc) v(cal_done) v(d3) v(d2) v(d1) v(d0) i(VDD) i(Vrefs)
-tran 0.1n 2.4u 0 0.5n
+tran 0.1n 4.4u 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 meas tran tdone when v(cal_done)=$&half rise=1

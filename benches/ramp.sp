@@ -2,7 +2,7 @@
 .include ../analog/pq_adc.sp
 .include ../analog/pq_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param fclk=20e6 tconv={2 / fclk} tstart={300n + 29 / fclk + 2n} steps=67
+.param fclk=20e6 tconv={2 / fclk} trst={300n + 44.2 / fclk} tstart={300n + 71 / fclk + 2n} steps=67
 
 * supplies, the bench's own sources hang off aux
 VDD vdd 0 pwl(0 0 200n {vdd})
@@ -17,9 +17,9 @@ Vin iin_src iin 0
 Rin iin 0 20meg
 Cin iin 0 0.5p
 
-* clock and reset
+* clock and reset, held until the bias network has settled after the supply ramp
 Vclk clk 0 pulse(0 {vdd} 300n 0.2n 0.2n {0.5/fclk - 0.2n} {1/fclk})
-Vrst rst_n 0 pwl(0 0 410n 0 410.2n {vdd})
+Vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 
 XADC vdd 0 iin iref clk rst_n d3 d2 d1 d0 valid soc cal_done cal_fail pq_adc
 
@@ -35,7 +35,7 @@ Cf cal_fail 0 10f
 
 .control
 save v(vdd) v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) v(cal_fail) i(Vin) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0)
-tran 0.1n 9u 0 0.5n
+tran 0.1n 10.8u 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 meas tran tcal when v(cal_done)=$&half rise=1
@@ -50,7 +50,7 @@ let far = 0
 let codes = vector(16)
 let seen = codes * 0
 let previous = -1
-let tend = 9u
+let tend = 10.8u
 let tsoc = tsoc0
 while tsoc + 97n lt tend
   let tfirst = tsoc + 5n

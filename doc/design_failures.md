@@ -63,4 +63,31 @@ for known values, so the self-check uses a reduction XOR compared with x instead
 
 The d_cosim view stacks the slow-Liberty receiver, flop and gate delays at every corner, which gives 1.29 to 1.34 ns
 from the clock edge to B3 (bridge deck, four corners), over the 1 ns allowed for logic in phase 3. The gate view
-measures 0.43 ns at tt and 0.51 ns at ss_cold. The pessimistic delays are kept, and the residue benches see them.
+measures 0.43 ns at tt and 0.51 ns at ss_cold. The pessimistic delays are kept in the converter benches.
+
+## Calibration ran before the bias network had settled
+
+With RST_N released 210 ns after the supply ramp, the start-up search ended at trim 1 (gain error 1.39 LSB,
+calibration bench at tt) while the static trial sequence of the linearity bench found 13. The reference bank's
+gate nodes carry about 19 pF (NMOS) and 44 pF (PMOS) of matched unit devices, so IREF, the PMOS master gate and the
+input mirror's cascode biases took about 1.4 us to settle, and during calibration ORES sank too little and RES sat
+at VDD. RST_N must now be held low for 2.2 us after the supply and IREF are valid. The search then ends at trim 13
+with a gain error of 0.018 LSB (calibration bench at tt).
+
+## Comparator output stage and overload recovery
+
+The first class-AB output stage could not sink 66 uA: with the drive on the PMOS gate alone, the floating battery
+held the NMOS gate at VDD minus the battery once the PMOS gate reached VDD, and X rose to 1.6 V. A relief PMOS that
+conducts within about 0.1 V of VDD and a wider NMOS output fixed it. Driving both output gates instead collapsed the
+battery through the channel-length mismatch of the drive currents, so only the PMOS gate is driven and the NMOS gate
+follows through the battery resistor and a 54 fF capacitor. The degenerated input pair delivered too little current
+to recover from overload (30 to 45 ns), so two slew-boost NMOS devices, off near balance, were added between X and
+the PMOS gate (comparator bench, four corners).
+
+## Comparator phase margin and threshold
+
+A 4u/2u PMOS mirror load put a pole near 18 MHz and left 32 degrees of phase margin. It was shrunk, and a 200 kohm
+resistor in series with the Miller capacitor raised the ss_cold margin from 35 to 47 degrees and cut the ss_cold
+decision from 14.8 to 10.5 ns (stability and comparator benches). At ff_cold the first inverter drew 30 uA near the
+threshold and moved the threshold by -0.38 uA, so it was made longer and NMOS-heavy, and X at ss_hot was brought
+back from 0.606 V by a shorter Y diode and half the feedback current.

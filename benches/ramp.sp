@@ -51,6 +51,7 @@ let codes = vector(16)
 let seen = codes * 0
 let previous = -1
 let tend = 10.8u
+let tlast = tend - 2n
 let tsoc = tsoc0
 while tsoc + 97n lt tend
   let tfirst = tsoc + 5n
@@ -89,12 +90,12 @@ while tsoc + 97n lt tend
 end
 let missing = 16 - mean(seen gt 0) * 16
 let faults = missing + backwards + far + moved
-meas tran failed find v(cal_fail) at=$&tend
-meas tran t4 find v(xadc.t4) at=$&tend
-meas tran t3 find v(xadc.t3) at=$&tend
-meas tran t2 find v(xadc.t2) at=$&tend
-meas tran t1 find v(xadc.t1) at=$&tend
-meas tran t0 find v(xadc.t0) at=$&tend
+meas tran failed find v(cal_fail) at=$&tlast
+meas tran t4 find v(xadc.t4) at=$&tlast
+meas tran t3 find v(xadc.t3) at=$&tlast
+meas tran t2 find v(xadc.t2) at=$&tlast
+meas tran t1 find v(xadc.t1) at=$&tlast
+meas tran t0 find v(xadc.t0) at=$&tlast
 let trim = 16 * (t4 gt half) + 8 * (t3 gt half) + 4 * (t2 gt half) + 2 * (t1 gt half) + (t0 gt half)
 echo "trim_code = $&trim"
 echo "first_soc_ns = $&tsoc0"

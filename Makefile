@@ -22,13 +22,15 @@ ramp: build/pq_ctrl.vvp
 	@grep -E '^conversion ' $(SIM_LOG)
 
 tcltest:
-	tclsh tests/all.tcl
+	mkdir -p build
+	@tclsh tests/all.tcl > build/tcltest.log 2>&1; status=$$?; cat build/tcltest.log; \
+	awk '/Total.*Passed/ {print "tcltest: " $$5 " passed, " $$9 " failed"}' build/tcltest.log; exit $$status
 
 signoff: logic build/pq_refbank.sp
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-test: logic tcltest signoff
+test: logic logic-test signoff
 
 clean:
 	rm -rf build

@@ -34,4 +34,4 @@ build/pq_ctrl_tb.vvp: tests/pq_ctrl_tb.sv rtl/pq_ctrl.sv
 logic-test: build/pq_ctrl_tb.vvp
 	vvp -n build/pq_ctrl_tb.vvp | tee build/pq_ctrl_tb.log
 	grep -q '^failures = 0$$' build/pq_ctrl_tb.log
-	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory tcltest

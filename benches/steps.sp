@@ -2,7 +2,7 @@
 .include ../analog/pq_adc.sp
 .include ../analog/pq_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param fclk_mhz=20 tclk={1u / fclk_mhz} holdperiods={floor(2.2u / tclk)}
+.param fclk_mhz=20
 
 VDD vdd 0 pwl(0 0 200n {vdd})
 Vaux aux 0 pwl(0 0 200n {vdd})
@@ -16,8 +16,8 @@ Cin iin 0 0.5p
 
 * Reset is held until the bias network has settled, and released just after a rising clock edge,
 * so the first SOC after calibration falls a known number of periods later.
-Vclk clk 0 pulse(0 {vdd} 300n 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
-Vrst rst_n 0 pwl(0 0 {300n + (holdperiods + 0.2) * tclk} 0 {300n + (holdperiods + 0.2) * tclk + 0.2n} {vdd})
+Vclk clk 0 pulse(0 {vdd} 300n 0.2n 0.2n {0.5u / fclk_mhz - 0.2n} {1u / fclk_mhz})
+Vrst rst_n 0 pwl(0 0 {300n + (floor(2.2 * fclk_mhz + 0.01) + 0.2) / fclk_mhz * 1u} 0 {300n + (floor(2.2 * fclk_mhz + 0.01) + 0.2) / fclk_mhz * 1u + 0.2n} {vdd})
 
 XADC vdd 0 iin iref clk rst_n d3 d2 d1 d0 valid soc cal_done cal_fail pq_adc
 Cd3 d3 0 10f
@@ -37,7 +37,7 @@ meas tran rise1 when v(clk)=0.3 rise=1
 meas tran rise2 when v(clk)=0.3 rise=2
 let tclk = rise2 - rise1
 let tconv = 2 * tclk
-let socperiods = floor(2.2u / tclk) + 27
+let socperiods = floor(2.2u / tclk + 0.01) + 27
 let tsoc0 = rise1 + socperiods * tclk
 
 * quasi-static sweep, 0 to 66 uA in 0.5 uA steps, one step a conversion, 1 ns edges
@@ -54,7 +54,8 @@ end
 let pw[4 * sweep] = tsoc0 + sweep * tconv
 let pw[4 * sweep + 1] = (sweep - 1) * 0.5u
 alter @Iin[pwl] = [ 0 0 $&pw ]
-tran 0.1n $&pw[4 * sweep] 0 0.5n
+let tstop = pw[4 * sweep]
+tran 0.1n $&tstop 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 
@@ -129,7 +130,8 @@ end
 let pw[4 * total] = tsoc0 + total * tconv
 let pw[4 * total + 1] = input[total - 1]
 alter @Iin[pwl] = [ 0 0 $&pw ]
-tran 0.1n $&pw[4 * total] 0 0.5n
+let tstop = pw[4 * total]
+tran 0.1n $&tstop 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 

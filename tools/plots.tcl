@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# Datasheet plots from sign-off run folders: transfer curve of the ramp bench, DNL of the linearity bench
+# usage: tclsh tools/plots.tcl RAMP_RUN_LOG TRANSITIONS_FILE OUT_DIR
+
+source [file join [file dirname [info script]] .. tcl pq_linearity.tcl]
+
+lassign $argv ramp_log transitions out_dir
+if {$out_dir eq ""} {
+    puts stderr "usage: plots.tcl RAMP_RUN_LOG TRANSITIONS_FILE OUT_DIR"
+    exit 1
+}
+file mkdir $out_dir
+set data [file join $out_dir plot_data]
+file mkdir $data
+
+# transfer curve
+set in [open $ramp_log]
+set out [open [file join $data ramp.dat] w]
+set count 0
+while {[gets $in line] >= 0} {
+    if {[regexp {^conversion \d+ input (\S+) uA code (\d+)} $line -> current code]} {
+        puts $out "$current $code"
+        incr count
+    }
+}
+close $in
+close $out
+if {$count == 0} {
+    puts stderr "plots: no conversions in $ramp_log"
+    exit 1
+}
+
+# DNL and INL per code
+set result [pq_linearity::analyse [pq_linearity::read_file $transitions]]
+set out [open [file join $data dnl.dat] w]
+set code 1
+foreach dnl [dict get $result dnl] inl [lrange [dict get $result inl] 1 end] {
+    puts $out "$code $dnl $inl"
+    incr code
+}
+close $out
+
+set script [open [file join $data plots.gp] w]
+puts $script "set terminal pngcairo size 640,420 font ',10'
+set grid
+set output '[file join $out_dir ramp_tt.png]'
+set xlabel 'input current (uA)'
+set ylabel 'output code'
+set key top left
+plot '[file join $data ramp.dat]' using 1:2 with steps lw 2 title 'converted', x/4 > 15 ? 15 : floor(x/4) with lines dt 2 title 'ideal'
+set output '[file join $out_dir dnl_tt.png]'
+set xlabel 'code'
+set ylabel 'LSB'
+set yrange \[-0.6:0.6\]
+set key top right
+plot '[file join $data dnl.dat]' using 1:2 with linespoints lw 2 title 'DNL', '' using 1:3 with linespoints lw 2 title 'INL', 0.5 with lines dt 2 lc rgb 'red' title 'DNL limit', -0.5 with lines dt 2 lc rgb 'red' notitle"
+close $script
+exec gnuplot [file join $data plots.gp]
+file delete -force $data

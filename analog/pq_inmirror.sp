@@ -4,13 +4,13 @@
 * input selector, CALSEL low passes IIN
 * Wide switches keep the drop near 30 mV at 56 uA, because the ICAL source has little headroom at ss_hot.
 XSIN IIN CALSELB M VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XSIP IIN CALSEL M VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XSIP IIN CALSEL M VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XDIN IIN CALSEL DUMP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDIP IIN CALSELB DUMP VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XDIP IIN CALSELB DUMP VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XSCN ICAL CALSEL M VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XSCP ICAL CALSELB M VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XSCP ICAL CALSELB M VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XDCN ICAL CALSELB DUMP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDCP ICAL CALSEL DUMP VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XDCP ICAL CALSEL DUMP VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
 * dump diode
 * Same device as the mirror bottom, so the unselected input sits near the mirror input voltage.

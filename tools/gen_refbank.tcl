@@ -4,7 +4,7 @@
 set NB "sg13_lv_nmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
 set NC "sg13_lv_nmos w=48u l=1u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u"
 set PB "sg13_lv_pmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u"
-set PC "sg13_lv_pmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u"
+set PC "sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u"
 set out {}
 
 proc line {text} { lappend ::out $text }
@@ -36,7 +36,8 @@ line "+ IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBRES VNC VNX"
 line ""
 line "* Every mirror is a self-cascode stack of a long bottom device and a wide cascode, both"
 line "* gates on the one diode node, so the bank needs no cascode bias and has no second state."
-line "* Each 4 uA unit is its own stack, repeated per output."
+line "* Each 4 uA unit is its own stack, repeated per output. PMOS over 16 um is split into fingers,"
+line "* because the kit's model loses current per um on wider single-finger PMOS devices."
 
 section "NMOS master, 16 uA"
 nunits M IREF 4 "unit 4 uA, 96 um2 for about 0.5 % sigma"
@@ -71,7 +72,7 @@ line "XPHOC CALD PH PHO VDD $HC"
 
 section "calibration steering"
 line "* ICAL stays on and is steered, because switching a gate on PG would upset every PMOS reference for microseconds."
-set P16 "w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u"
+set P16 "w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u"
 set N8 "w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
 line "XSWCP CALD CALSELB ICAL VDD sg13_lv_pmos $P16"
 line "XSWCN CALD CALSEL ICAL VSS sg13_lv_nmos $N8"

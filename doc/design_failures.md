@@ -91,3 +91,21 @@ resistor in series with the Miller capacitor raised the ss_cold margin from 35 t
 decision from 14.8 to 10.5 ns (stability and comparator benches). At ff_cold the first inverter drew 30 uA near the
 threshold and moved the threshold by -0.38 uA, so it was made longer and NMOS-heavy, and X at ss_hot was brought
 back from 0.606 V by a shorter Y diode and half the feedback current.
+
+## Wide single-finger PMOS devices in the kit's model
+
+The sg13_lv_pmos model loses current per um above about 16 um in one finger: at the same bias, 2.5 uA/um at
+16 um falls to 0.83 uA/um at 32 um, while 32 um in four fingers gives 2.6 uA/um (operating-point deck at tt). The
+reference bank's 32 um PMOS cascodes and the 16 um selector switches were single fingers. They are now drawn as
+fingers of 8 um, as a layout would have them, and every PMOS in the design stays at 16 um per finger or less.
+
+## Input mirror settling, second attempt
+
+A standing current of about 23 uA was added under each cascode of the diode and the four copies, from matched
+PMOS sources, so the diode never runs below about 27 uA. The worst step then settled in 26 to 34 ns at the slow
+corners (from 51 to 73 ns), but the copy sigma rose from about 0.29 to 0.355 uA and the largest copy error over
+8 samples at tt reached 0.86 uA (own limit 0.75 uA), and the block drew another 130 uA. The change was not taken.
+With one shared gate node, the copy error sets an upper bound on the diode's slope at high current and the
+settling sets a lower bound at low current, with the detector's 0.5 pF on the same node. The next attempt is to
+take the copies' gate line off the input node with a flipped-voltage-follower diode, which adds a feedback loop
+and needs its own review.

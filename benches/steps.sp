@@ -59,6 +59,12 @@ tran 0.1n $&tstop 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 
+* each analysis opens a new plot, so the scalars are carried over by name
+let tclk = tran1.tclk
+let tconv = tran1.tconv
+let tsoc0 = tran1.tsoc0
+let sweep = tran1.sweep
+
 * code of every sweep step, and the first sweep input at or above each transition
 let swept = vector(sweep) * 0
 let trip = vector(16) * 0
@@ -134,6 +140,12 @@ let tstop = pw[4 * total]
 tran 0.1n $&tstop 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
+let tclk = tran2.tclk
+let tconv = tran2.tconv
+let tsoc0 = tran2.tsoc0
+let total = tran2.total
+let expect = tran2.expect
+let missing = tran2.missing
 
 let errors = 0
 let moved = 0

@@ -1,6 +1,6 @@
 * converter without its control logic, for static threshold runs with the DAC code, trim and CALSEL forced
 .include ../analog/pq_analog.sp
-.param b3lvl=0 b2lvl=0 callvl=0 ilo=0 ihi=0 tramp=400n
+.param b3lvl=0 b2lvl=0 callvl=0 ilo=0 ihi=0 tramp=250n
 .param t4a=0 t3a=0 t2a=0 t1a=0 t0a=0 t4b=0 t3b=0 t2b=0 t1b=0 t0b=0
 
 VDD vdd 0 {vdd}

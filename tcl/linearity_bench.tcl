@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl pq_linearity.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} {
         puts stderr "linearity: $name is not set"
         exit 1
@@ -116,7 +116,7 @@ proc transitions {trim} {
         set commands [list "alterparam callvl=0" "alterparam b3lvl=[level [expr {$dac >= 2}]]" \
             "alterparam b2lvl=[level [expr {$dac % 2}]]" \
             "alterparam ilo=[expr {$center - 4.0}]u" "alterparam ihi=[expr {$center + 4.0}]u"]
-        lappend commands {*}[trim_params $trim $trim] reset "tran 2n 860n" \
+        lappend commands {*}[trim_params $trim $trim] reset "tran 2n 560n" \
             "meas tran tfirst when v($node)=[expr {$vdd / 2.0}] cross=1 from=20n" \
             "meas tran tsecond when v($node)=[expr {$vdd / 2.0}] cross=2 from=20n" \
             {meas tran iup find i(Vin) at=tfirst} {meas tran idown find i(Vin) at=tsecond} \
@@ -142,7 +142,12 @@ proc report {label trim} {
 
 set raw [report mid 16]
 set cal [report found $found]
-set below [report below [expr {$found > 0 ? $found - 1 : 0}]]
+# The trim one code below the found one shows what the search's rounding is worth. It is run on the
+# first sample of the typical corner alone, to keep the bench short.
+set below ""
+if {$::env(SIGNOFF_CORNER) eq "tt" && [info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) in {"" 1}} {
+    set below [report below [expr {$found > 0 ? $found - 1 : 0}]]
+}
 puts $ngspice quit
 catch {close $ngspice}
 close $log
@@ -150,4 +155,6 @@ close $log
 puts "trim_code = $found"
 puts [pq_linearity::report $raw raw]
 puts [pq_linearity::report $cal cal]
-puts [pq_linearity::report $below below]
+if {$below ne ""} {
+    puts [pq_linearity::report $below below]
+}

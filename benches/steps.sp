@@ -3,13 +3,21 @@
 .include ../analog/pq_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param fclk_mhz=20
+.param tconvp={2u / fclk_mhz} tsoc0p={300n + (floor(2.2 * fclk_mhz + 0.01) + 27) * 1u / fclk_mhz}
+.param tsweepp={tsoc0p + 133 * tconvp}
+.csparam tclk = {1u / fclk_mhz}
+.csparam tsoc0 = {tsoc0p}
+.csparam tsweep = {tsweepp}
+.csparam tstop = {tsweepp + 128 * tconvp}
 
 VDD vdd 0 pwl(0 0 200n {vdd})
 Vaux aux 0 pwl(0 0 200n {vdd})
 Iref aux iref pwl(0 0 200n 16u)
 Rref iref 0 20meg
 Cref iref 0 0.5p
-Iin aux iin_src pwl(0 0 1 0)
+* quasi-static sweep, 0 to 66 uA in 0.5 uA steps, one step a conversion with 1 ns edges, then the cases
+Bsweep aux iin_src I = 0.5u * max(0, min(132, floor((time - tsoc0p) / tconvp) - 1 + min(1, ((time - tsoc0p) / tconvp - floor((time - tsoc0p) / tconvp)) * tconvp / 1n))) * max(0, min(1, (tsweepp - time) / 1n))
+Icase aux iin_src pwl(0 0 1 0)
 Vin iin_src iin 0
 Rin iin 0 20meg
 Cin iin 0 0.5p
@@ -31,47 +39,24 @@ Cf cal_fail 0 10f
 
 .control
 save v(vdd) v(clk) v(d3) v(d2) v(d1) v(d0) v(valid) v(soc) v(cal_done) i(Vin)
-* clock period from the clock itself, since parameters do not reach this section
-tran 0.1n 390n
-meas tran rise1 when v(clk)=0.3 rise=1
-meas tran rise2 when v(clk)=0.3 rise=2
-let tclk = rise2 - rise1
 let tconv = 2 * tclk
-let socperiods = floor(2.2u / tclk + 0.01) + 27
-let tsoc0 = rise1 + socperiods * tclk
 
-* quasi-static sweep, 0 to 66 uA in 0.5 uA steps, one step a conversion, 1 ns edges
-let sweep = 133
-let pw = vector(4 * sweep + 2)
-let n = 0
-while n lt sweep
-  let pw[4 * n] = tsoc0 + n * tconv
-  let pw[4 * n + 1] = (n - 1) * 0.5u * (n gt 0)
-  let pw[4 * n + 2] = tsoc0 + n * tconv + 1n
-  let pw[4 * n + 3] = n * 0.5u
-  let n = n + 1
-end
-let pw[4 * sweep] = tsoc0 + sweep * tconv
-let pw[4 * sweep + 1] = (sweep - 1) * 0.5u
-alter @Iin[pwl] = [ 0 0 $&pw ]
-let tstop = pw[4 * sweep]
+* Icarus runs once per ngspice process, so the sweep and the cases share one analysis:
+* it stops after the sweep, the cases are placed from the trip points found, and it resumes.
+let tpause = tsweep - 2n
+stop when time = $&tpause
 tran 0.1n $&tstop 0 0.5n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 
-* each analysis opens a new plot, so the scalars are carried over by name
-let tclk = tran1.tclk
-let tconv = tran1.tconv
-let tsoc0 = tran1.tsoc0
-let sweep = tran1.sweep
-
 * code of every sweep step, and the first sweep input at or above each transition
+let sweep = 133
 let swept = vector(sweep) * 0
 let trip = vector(16) * 0
 let found = vector(16) * 0
 let n = 0
 while n lt sweep
-  let tread = tsoc0 + n * tconv + 1.9 * tclk
+  let tread = tsoc0 + n * tconv + 1.8 * tclk
   meas tran v3 find v(d3) at=$&tread
   meas tran v2 find v(d2) at=$&tread
   meas tran v1 find v(d1) at=$&tread
@@ -124,37 +109,26 @@ let input[2 * c + 7] = 46u
 let expect[2 * c + 7] = swept[92]
 
 let total = 2 * cases
-let pw = vector(4 * total + 2)
+let pw = vector(4 * total)
 let n = 0
 while n lt total
-  let pw[4 * n] = tsoc0 + n * tconv
-  let pw[4 * n + 1] = input[n - (n gt 0)]
-  let pw[4 * n + 2] = tsoc0 + n * tconv + 1n
+  let pw[4 * n] = tsweep + n * tconv
+  let pw[4 * n + 1] = input[n - (n gt 0)] * (n gt 0)
+  let pw[4 * n + 2] = tsweep + n * tconv + 1n
   let pw[4 * n + 3] = input[n]
   let n = n + 1
 end
-let pw[4 * total] = tsoc0 + total * tconv
-let pw[4 * total + 1] = input[total - 1]
-alter @Iin[pwl] = [ 0 0 $&pw ]
-let tstop = pw[4 * total]
-tran 0.1n $&tstop 0 0.5n
-meas tran vsup find v(vdd) at=300n
-let half = vsup / 2
-let tclk = tran2.tclk
-let tconv = tran2.tconv
-let tsoc0 = tran2.tsoc0
-let total = tran2.total
-let expect = tran2.expect
-let missing = tran2.missing
+alter @Icase[pwl] = [ 0 0 $&pw ]
+resume
 
 let errors = 0
 let moved = 0
 let n = 1
 while n lt total
-  let tsoc = tsoc0 + n * tconv
+  let tsoc = tsweep + n * tconv
   let tfirst = tsoc + 2n
   let tlast = tsoc + tconv - 2n
-  let tread = tsoc + 1.9 * tclk
+  let tread = tsoc + 1.8 * tclk
   meas tran soc_at find v(soc) at=$&tfirst
   meas tran ia find i(Vin) at=$&tfirst
   meas tran ib find i(Vin) at=$&tlast

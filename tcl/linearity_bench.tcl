@@ -41,14 +41,18 @@ proc ask {commands} {
     }
     puts $ngspice "echo @@end"
     set lines {}
+    set failed ""
     while {[gets $ngspice line] >= 0} {
         puts $log $line
         if {[string trim $line] eq "@@end"} {
+            if {$failed ne ""} {
+                error "ngspice: $failed"
+            }
             return $lines
         }
         if {[regexp {(?i)^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|interrupted due to error|no such vector|unknown subckt} $line]} {
             flush $log
-            fail "ngspice: $line"
+            set failed $line
         }
         lappend lines $line
     }
@@ -98,7 +102,7 @@ foreach bit {16 8 4 2 1} {
 }
 set found $code
 
-# Thresholds from a slow ramp up and down, 1 LSB either side of each ideal transition
+# Thresholds from a slow ramp up and down, 2 LSB either side of each ideal transition
 proc transitions {trim} {
     global vdd
     set result {}
@@ -115,13 +119,18 @@ proc transitions {trim} {
         set center [expr {4.0 * $k}]
         set commands [list "alterparam callvl=0" "alterparam b3lvl=[level [expr {$dac >= 2}]]" \
             "alterparam b2lvl=[level [expr {$dac % 2}]]" \
-            "alterparam ilo=[expr {$center - 4.0}]u" "alterparam ihi=[expr {$center + 4.0}]u"]
-        lappend commands {*}[trim_params $trim $trim] reset "tran 2n 560n" \
+            "alterparam ilo=[expr {$center - 8.0}]u" "alterparam ihi=[expr {$center + 8.0}]u"]
+        lappend commands {*}[trim_params $trim $trim] reset "tran \$step 560n" \
             "meas tran tfirst when v($node)=[expr {$vdd / 2.0}] cross=1 from=20n" \
             "meas tran tsecond when v($node)=[expr {$vdd / 2.0}] cross=2 from=20n" \
             {meas tran iup find i(Vin) at=tfirst} {meas tran idown find i(Vin) at=tsecond} \
             {print iup idown}
-        set lines [ask $commands]
+        # A transient that stops on its time step is run once more with a finer step.
+        if {[catch {ask [string map {$step 2n} $commands]} lines]} {
+            puts stderr "transition $k at trim $trim: $lines"
+            puts "transition $k at trim $trim run again with a 0.5 ns step"
+            set lines [ask [string map {$step 0.5n} $commands]]
+        }
         set up [expr {[value $lines iup] * 1e6}]
         set down [expr {[value $lines idown] * 1e6}]
         lappend result [list $k $up $down]

@@ -52,7 +52,7 @@ set output '[file join $out_dir dnl_tt.png]'
 set xlabel 'code'
 set ylabel 'LSB'
 set yrange \[-0.6:0.6\]
-set key top right
+set key bottom right
 plot '[file join $data dnl.dat]' using 1:2 with linespoints lw 2 title 'DNL', '' using 1:3 with linespoints lw 2 title 'INL', 0.5 with lines dt 2 lc rgb 'red' title 'DNL limit', -0.5 with lines dt 2 lc rgb 'red' notitle"
 close $script
 exec gnuplot [file join $data plots.gp]

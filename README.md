@@ -21,7 +21,32 @@ subtraction lands on the fine thresholds, which keeps the codes monotonic across
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic, with junction areas and estimated wire loads, from the whole sign-off run
+`signoff run signoff/posquant.toml` of commit 3d55534 on a clean clone (`.ci/run`), except where a row names
+another run. No part of the design is drawn yet. Rows that are not met are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| ramp_typical (code faults) | 0 | 0 | | | | met |
+| ramp_corners (code faults) | 0 | 0 | 2 | 0 | 0 | not met |
+| dnl after calibration (LSB, worst of 8 samples) | 0.5 | 0.40 (7 of 8 ran) | no value | 0.45 (6 of 8 ran) | 0.39 (1 of 8 ran) | not measured in full |
+| inl after calibration (LSB) | 0.6 | 0.36 | no value | 0.51 | 0.37 | not measured in full |
+| dnl before trim, stretch (LSB) | 0.5 at tt | 0.49 | | | | printed |
+| codes_10msps (wrong codes) | 0 | no value | no value | no value | no value | bench did not run |
+| decision_time (ns) | 15 | | 9.11 | 10.46 | | met |
+| residue_settling (ns) | 10 | | 13.11 | 13.78 | | not met |
+| calibration_cycles | 32 | 12 | 12 | 12 | 12 | met |
+| calibration_gain_error (LSB) | 0.25 | 0.018 | 0.79 | 0.34 | 0.48 | not met |
+| power (mW, mid-scale, 10 MS/s) | 1.0 | 0.732 | | | | met |
+| cc2_phase_margin (deg) | 45 | 67.4 | 63.7 | 47.1 | 68.7 | met |
+| inmirror_settling, own row (ns) | 35 | | 72.4 | 50.5 | | not met |
+| inmirror_copy, own row (uA, worst of 8 samples) | 0.75 | 0.63 | | | | met |
+
+The model, logic, flow and layout-rule rows have no bench yet. In that run the linearity bench stopped on a
+time step in one tt sample and could not find the fine row's third threshold inside its window at ss_hot, and the
+steps bench ran its Icarus image three times in one ngspice process, which d_cosim does not allow. Both benches
+have been reworked since (a wider window with one retry, and one analysis with a pause), and their figures come
+from the next whole run.
 
 ## Using it
 

@@ -41,16 +41,33 @@ gates and needs that long to settle, and a search started earlier ends at a wron
 
 ## Performance
 
-PERFORMANCE_TABLE
+From the whole sign-off run of commit 3d55534 on the schematic. The full table of rows is in the README.
+
+| Parameter | Condition | Value |
+|---|---|---|
+| Resolution | | 4 bits, 4 uA LSB |
+| Conversion rate | 20 MHz clock | 10 MS/s |
+| Supply current | tt, 1.2 V, 34 uA input, after calibration | 594 uA (plus 16 uA IREF) |
+| Power | same, IREF included | 0.732 mW |
+| Ramp 0 to 66 uA, code faults | tt, ss_cold, ff_cold / ss_hot | 0 / 2 |
+| DNL after calibration | tt, 7 mismatch samples | 0.40 LSB worst |
+| INL after calibration | tt, 7 mismatch samples | 0.36 LSB worst |
+| Comparator decision, 2 uA after worst overload | ss_hot / ss_cold | 9.11 / 10.46 ns |
+| Residue settling to 1 uA | ss_hot / ss_cold | 13.1 / 13.8 ns (limit 10 ns, not met) |
+| Calibration | every corner | 12 conversions |
+| DAC gain error after trim | tt / ss_cold / ss_hot / ff_cold | 0.018 / 0.34 / 0.79 / 0.48 LSB (limit 0.25 LSB, met at tt only) |
+| CC-II loop phase margin | worst corner (ss_cold) | 47.1 degrees |
 
 ## Plots
 
-The transfer curve below is the ramp bench at tt: every conversion of a 0 to 66 uA staircase in 1 uA steps after
+The transfer curve below is the ramp bench at tt in that run: every conversion of a 0 to 66 uA staircase in 1 uA steps after
 start-up calibration.
 
 ![transfer curve](plots/ramp_tt.png)
 
-The DNL and INL below come from the linearity bench at tt without mismatch, at the trim code that the start-up
+The DNL and INL below come from the linearity bench at tt, mismatch sample 1 of that run, at the trim code that the start-up
 sequence finds, with thresholds taken as the mean of slow up and down ramps.
 
 ![DNL and INL](plots/dnl_tt.png)
+
+The plots are written by `tools/plots.tcl` from the run folders of the ramp and linearity benches.

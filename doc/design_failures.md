@@ -109,3 +109,14 @@ With one shared gate node, the copy error sets an upper bound on the diode's slo
 settling sets a lower bound at low current, with the detector's 0.5 pF on the same node. The next attempt is to
 take the copies' gate line off the input node with a flipped-voltage-follower diode, which adds a feedback loop
 and needs its own review.
+
+## Missing codes and calibration error at the slow and fast corners
+
+The whole sign-off run on the schematic gave no code faults in the ramp at tt, ss_cold and ff_cold, but at ss_hot
+codes 11 and 15 were missing: the fine row read F3 low for residues up to 15 uA, against its 12 uA threshold. The
+calibration bench gave a full-code DAC current of 48.07 uA at tt (0.018 LSB) but 44.84 uA at ss_hot (0.79 LSB),
+49.93 uA at ff_cold (0.48 LSB) and 46.62 uA at ss_cold (0.34 LSB), with the search ending at trim 13, 10 and 20.
+The cause is not isolated yet. Two candidates are open: the DAC cells lose headroom while steered to DUMP, whose
+NMOS diode sits higher at ss_hot than RES does, so the cell current differs between the two outputs; and the residue
+copies run at a lower source-drain voltage than the diode at 1.08 V, which lowers the residue gain. The next step
+is a DUMP node held at the RES level and the copies' drain voltage matched to the diode.

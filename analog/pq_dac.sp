@@ -23,7 +23,7 @@ XMNC GU SUM VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMPU GU GU VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ same device as a cell
 Cgu GU VSS 20f $ wire estimate, gate line along the cells
 
-* unit cells, 16 m2 each for 0.45 percent sigma
+* unit cells, 16 um2 each for 0.45 percent sigma
 XMCA CA GU VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ B2 cell
 XMCB CB GU VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ B3 cell
 XMCC CC GU VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ B3 cell

@@ -1,7 +1,7 @@
 * pq_resmirror: PMOS mirror from the residue node to the fine row, with a local standing current
 .subckt pq_resmirror VDD VSS RES XF1 XF2 XF3 IBIAS
 
-* diode and copies, 4 m2 each for about 1 percent at 10 uA
+* diode and copies, 4 um2 each for about 1 percent at 10 uA
 XM0 RES RES VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ residue plus 12 uA of standing current
 XM1 XF1 RES VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2 XF2 RES VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -75,7 +75,8 @@ the fix or its test is not yet in place, and the item is listed in ``signoff/pen
      - minor
      - With a gain error beyond the trim range the search ends at 0 or 31 and CAL_DONE still rises.
      - CAL_FAIL rises when the search ends at 0 or 31.
-     - the bridge deck and the Icarus self-check of pq_ctrl; the model case comes with the logic rows.
+     - Icarus self-check of pq_ctrl (tests/pq_ctrl_tb.sv, both ends of the trim range); the model case comes
+       with the logic rows.
    * - R9
      - minor
      - D and VALID update during calibration, and the first conversion after CALSEL falls sees the
@@ -88,7 +89,8 @@ the fix or its test is not yet in place, and the item is listed in ``signoff/pen
      - d_cosim's default bridge levels turn a mid-swing comparator output into x, which Icarus reads
        as false.
      - Input bridges switch at VDD/2, outputs drive 0 and VDD, delays from the slow Liberty.
-     - bridge deck with F1 held at VDD/2 across a sampling edge.
+     - bridge deck with F1 held at VDD/2 across a sampling edge (no x at four corners, run through
+       ``signoff sim``; no row uses it yet, so the whole run skips it).
    * - R11
      - minor
      - A bench on a fixed schedule can step the input at phase 3 if reset is released in the other
@@ -104,14 +106,16 @@ the fix or its test is not yet in place, and the item is listed in ``signoff/pen
      - minor
      - One CI run was estimated at about 35 minutes on 8 cores.
      - Power bench cut to calibration and four conversions.
-     - wall times of the first whole sign-off run.
+     - the first whole sign-off run took 41 minutes for its spec check on 8 cores, over the 30-minute
+       aim. The steps and linearity benches dominate.
    * - S1
      - serious
      - After a long zero input the input mirror's diode discharges its own gate, and the first
        small input after it (6 uA) is still recharging the gate when the fine row decides.
      - A 4 uA standing bias IB flows in the mirror's diode and in every copy, and the coarse and
        fine references carry the same IB.
-     - inmirror bench case 0 to 6 uA after 1 us at 0 uA.
+     - inmirror bench case 0 to 6 uA after 1 us at 0 uA (43 ns at ss_hot, over 35 ns and listed).
+       The steps bench does not yet start a case from a long zero input.
    * - S2
      - serious
      - The residue mirror's gate follower stacks a gate-source voltage on the mirror's own. At ss,
@@ -119,7 +123,7 @@ the fix or its test is not yet in place, and the item is listed in ``signoff/pen
        copy.
      - No follower. RES is the diode's own node, and speed comes from the 8 uA standing current in
        pq_resmirror instead (the amplifier of the suggested fix was not built).
-     - residue bench; its headroom at the slow corners is open until run there.
+     - residue bench at ss_hot and ss_cold (settles, 13.1 and 13.8 ns, over the 10 ns limit and listed).
    * - S3
      - serious
      - At a coarse X node the net current runs from -54 uA (70 uA in) to +48 uA (0 uA in), not

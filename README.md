@@ -57,7 +57,8 @@ Two commands on a fresh machine of this kind (the EDA tools and the IHP PDK inst
 | `make` | builds pq_ctrl for Icarus and converts a 0 to 66 uA staircase at tt after start-up calibration, printing one line per conversion |
 | `make test` | what CI runs: builds everything from source, runs the Tcl tests, runs `signoff run signoff/posquant.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make) and then runs `make test`.
+`.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make) and then runs `make test`. The whole
+run takes about 45 minutes on 8 cores, most of it in the steps and linearity benches, which is over the 30-minute aim.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every

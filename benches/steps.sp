@@ -46,8 +46,10 @@ let tconv = 2 * tclk
 let tpause = tsweep - 2n
 stop when time = $&tpause
 tran 0.1n $&tstop 0 0.5n
-meas tran vsup find v(vdd) at=300n
-let half = vsup / 2
+
+* measure does not work on a paused analysis, so the sweep is read from the vectors
+let point = mean(time le 300n) * length(time) - 1
+let half = v(vdd)[point] / 2
 
 * code of every sweep step, and the first sweep input at or above each transition
 let sweep = 133
@@ -57,11 +59,8 @@ let found = vector(16) * 0
 let n = 0
 while n lt sweep
   let tread = tsoc0 + n * tconv + 1.8 * tclk
-  meas tran v3 find v(d3) at=$&tread
-  meas tran v2 find v(d2) at=$&tread
-  meas tran v1 find v(d1) at=$&tread
-  meas tran v0 find v(d0) at=$&tread
-  let code = 8 * (v3 gt half) + 4 * (v2 gt half) + 2 * (v1 gt half) + (v0 gt half)
+  let point = mean(time le tread) * length(time) - 1
+  let code = 8 * (v(d3)[point] gt half) + 4 * (v(d2)[point] gt half) + 2 * (v(d1)[point] gt half) + (v(d0)[point] gt half)
   let swept[n] = code
   let k = 1
   while k le 15

@@ -120,3 +120,12 @@ The cause is not isolated yet. Two candidates are open: the DAC cells lose headr
 NMOS diode sits higher at ss_hot than RES does, so the cell current differs between the two outputs; and the residue
 copies run at a lower source-drain voltage than the diode at 1.08 V, which lowers the residue gain. The next step
 is a DUMP node held at the RES level and the copies' drain voltage matched to the diode.
+
+## Steps bench: d_cosim runs once per process
+
+The first steps bench ran a short analysis to read the clock, then the sweep, then the cases, each a new
+transient. d_cosim's Icarus image can run only once in an ngspice process ("This VVP simulation has already run"),
+so the logic sat idle after the first analysis and the bench gave no conversions (whole sign-off run, every
+corner). The bench is now one transient that pauses after the sweep (`stop when`), places the cases from the trip
+points read off the vectors, and resumes, with its clock period taken from `.csparam`. At tt and 40 MHz it now
+runs to the end, and misses codes on both sides of several trip points, which is not analysed yet.

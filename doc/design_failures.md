@@ -129,3 +129,11 @@ so the logic sat idle after the first analysis and the bench gave no conversions
 corner). The bench is now one transient that pauses after the sweep (`stop when`), places the cases from the trip
 points read off the vectors, and resumes, with its clock period taken from `.csparam`. At tt and 40 MHz it now
 runs to the end, and misses codes on both sides of several trip points, which is not analysed yet.
+
+## Linearity bench at ss_hot and ff_cold
+
+With the window widened to 8 uA either side, the linearity bench still gives no value at ss_hot and ff_cold: for
+transition 15 (fine comparator F3 with the DAC at code 3, around 60 uA) the comparator output does not cross VDD/2
+twice during the up and down ramp, so the down trip point is missing (second whole run, commit 6476559, which had
+not finished when these notes were written). This matches the missing codes of the ramp bench at ss_hot and is
+listed with the dnl and inl rows.

@@ -194,7 +194,7 @@ proc pq_linearity::report {result label} {
     lappend lines "inl_${label}_lsb = [format %.4f [dict get $result inl_max]]"
     lappend lines "inl_${label}_code = [dict get $result inl_code]"
     lappend lines "lsb_${label}_ua = [format %.4f [dict get $result lsb]]"
-    lappend lines "hysteresis_${label}_ua = [format %.4f [dict get $result hysteresis_max]]"
+    lappend lines "updown_spread_${label}_ua = [format %.4f [dict get $result hysteresis_max]]"
     lappend lines "missing_codes_${label} = [llength [dict get $result missing_codes]]"
     foreach {boundary name} {4 3_4 8 7_8 12 11_12} {
         lappend lines "dnl_${label}_$name = [format %.4f [dict get $result boundary $boundary]]"

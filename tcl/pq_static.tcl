@@ -1,0 +1,99 @@
+# Static code transitions of the converter with the DAC code and trim forced (benches/linearity_static.sp)
+
+package require Tcl 8.6
+package require pq_ngspice 1.0
+package provide pq_static 1.0
+
+namespace eval pq_static {
+    namespace export window transitions
+    # input slope of every ramp, uA/ns
+    variable slope 0.064
+}
+
+# Input window of the ramp at DAC code c: its three fine transitions 16c+4, +8, +12 and the coarse one
+# at 16(c+1). The trip points lag the input by about 2.5 uA each way at this slope, so the window
+# reaches 4 uA below the first and 6 uA past the last. A retry widens it by 'extra' uA each side.
+proc pq_static::window {code {extra 0}} {
+    set low [expr {max(0.0, 16.0 * $code - 4.0 - $extra)}]
+    set high [expr {16.0 * $code + ($code < 3 ? 22.0 : 18.0) + $extra}]
+    return [list $low $high]
+}
+
+# Transition index and comparator output for each trip point that one ramp at DAC code c shows
+proc pq_static::nodes {code} {
+    set result {}
+    foreach fine {1 2 3} {
+        lappend result [expr {4 * $code + $fine}] outf$fine
+    }
+    if {$code < 3} {
+        lappend result [expr {4 * $code + 4}] outc[expr {$code + 1}]
+    }
+    return $result
+}
+
+proc pq_static::level {bit vdd} {
+    expr {$bit ? $vdd : 0}
+}
+
+# alterparam lines that step the trim from one code to another 10 ns into the run
+proc pq_static::trim_params {from to vdd} {
+    set changes {}
+    foreach bit {4 3 2 1 0} {
+        lappend changes "alterparam t${bit}a=[level [expr {($from >> $bit) & 1}] $vdd]"
+        lappend changes "alterparam t${bit}b=[level [expr {($to >> $bit) & 1}] $vdd]"
+    }
+    return $changes
+}
+
+# One slow ramp up and down at DAC code c. Returns {k up_ua down_ua} for each of its transitions,
+# the up trip point being the first crossing of VDD/2 and the down trip point the last.
+proc pq_static::ramp {run code trim vdd low high step} {
+    variable slope
+    set rise [expr {($high - $low) / $slope}]
+    set peak [expr {50.0 + $rise}]
+    set half [expr {$vdd / 2.0}]
+    set commands [list "alterparam callvl=0" "alterparam b3lvl=[level [expr {$code >= 2}] $vdd]" \
+        "alterparam b2lvl=[level [expr {$code % 2}] $vdd]" \
+        "alterparam ilo=${low}u" "alterparam ihi=${high}u" "alterparam tramp=${rise}n"]
+    lappend commands {*}[trim_params $trim $trim $vdd] reset \
+        "tran $step [format %.1fn [expr {$peak + $rise + 10.0}]]"
+    set names {}
+    foreach {k node} [nodes $code] {
+        lappend commands "meas tran tup$k when v($node)=$half cross=1 from=50n" \
+            "meas tran tdown$k when v($node)=$half cross=LAST from=50n" \
+            "meas tran iup$k find i(Vin) at=tup$k" "meas tran idown$k find i(Vin) at=tdown$k"
+        lappend names tup$k tdown$k iup$k idown$k
+    }
+    lappend commands "print [join $names { }]"
+    set lines [pq_ngspice::ask $run $commands]
+
+    set result {}
+    foreach {k node} [nodes $code] {
+        set up [pq_ngspice::value $lines tup$k]
+        set down [pq_ngspice::value $lines tdown$k]
+        if {!($up < $peak * 1e-9 && $down > $peak * 1e-9)} {
+            error "transition $k: $node crosses VDD/2 at [expr {$up * 1e9}] and [expr {$down * 1e9}] ns,\
+                not once on each side of the peak at $peak ns"
+        }
+        lappend result [list $k [expr {[pq_ngspice::value $lines iup$k] * 1e6}] \
+            [expr {[pq_ngspice::value $lines idown$k] * 1e6}]]
+    }
+    return $result
+}
+
+# All 15 transitions at one trim code, four ramps. A ramp that stops on its time step or misses a
+# trip point runs once more with a finer step and a window 8 uA wider on each side, which holds a
+# transition up to about 5 uA beyond its ideal window; a second failure is an error.
+proc pq_static::transitions {run trim vdd {report stdout}} {
+    set rows {}
+    foreach code {0 1 2 3} {
+        lassign [window $code] low high
+        if {[catch {ramp $run $code $trim $vdd $low $high 2n} result]} {
+            puts $report "ramp at DAC code $code, trim $trim, run again: $result"
+            lassign [window $code 8.0] low high
+            set result [ramp $run $code $trim $vdd $low $high 0.5n]
+        }
+        lappend rows {*}$result
+    }
+    return [lsort -integer -index 0 $rows]
+}

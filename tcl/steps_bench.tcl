@@ -1,0 +1,193 @@
+#!/usr/bin/env tclsh
+# Codes at speed after the converter's own calibration, against static thresholds at the trim it finds
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach file {pq_ngspice.tcl pq_static.tcl pq_linearity.tcl pq_steps.tcl} {
+    source [file join $root tcl $file]
+}
+
+proc fail {message} {
+    pq_ngspice::stop_all
+    puts stderr "steps: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_FCLK_MHZ PDK_ROOT} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set fclk $::env(SIGNOFF_FCLK_MHZ)
+if {![string is double -strict $fclk] || $fclk <= 0} {
+    fail "fclk_mhz \"$fclk\" is not a clock frequency"
+}
+set vvp [file join $root build pq_ctrl.vvp]
+if {![file exists $vvp]} {
+    fail "$vvp is missing, run make logic first"
+}
+
+# timing in ns, as the deck computes it
+set tclk [expr {1000.0 / $fclk}]
+set tconv [expr {2.0 * $tclk}]
+set trst [expr {300.0 + (floor(2.2 * $fclk + 0.01) + 0.2) * $tclk}]
+set half [expr {$vdd / 2.0}]
+set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+# pq_logic with the Icarus image named by its path
+set in [open [file join $root analog pq_logic_cosim.sp]]
+set text [read $in]
+close $in
+set out [open [file join $dir logic.sp] w]
+puts -nonewline $out [string map [list {$ROOT} $root] $text]
+close $out
+
+proc write_deck {name title body} {
+    set path [file join $::dir $name.sp]
+    set out [open $path w]
+    puts $out "* $title at $::env(SIGNOFF_CORNER)"
+    puts $out ".include $::env(SIGNOFF_HEADER)"
+    puts $out ".include $::env(SIGNOFF_NETLIST)"
+    puts $out ".include $::stdcells"
+    puts $out $body
+    puts $out ".end"
+    close $out
+    return $path
+}
+
+proc converter_deck {name title source} {
+    set body [join [list ".include [file join $::root analog pq_adc.sp]" \
+        ".include [file join $::dir logic.sp]" ".param fclk_mhz=$::fclk" $source \
+        ".include [file join $::root benches steps_converter.sp]"] \n]
+    return [write_deck $name $title $body]
+}
+
+# Calibration state from a converter run: CAL_DONE, the first SOC after it, trim code, CAL_FAIL
+proc calibration {run stop} {
+    set at [format %.3fn [expr {$stop - 2.0}]]
+    set commands [list "meas tran tcal when v(cal_done)=$::half rise=1" \
+        "meas tran tsoc0 when v(soc)=$::half rise=1 from=tcal" \
+        "meas tran failed find v(cal_fail) at=$at"]
+    set names {tcal tsoc0 failed}
+    foreach bit {4 3 2 1 0} {
+        lappend commands "meas tran mt$bit find v(xadc.t$bit) at=$at"
+        lappend names mt$bit
+    }
+    lappend commands "print [join $names { }]"
+    set lines [pq_ngspice::ask $run $commands]
+    set trim 0
+    foreach bit {4 3 2 1 0} {
+        set trim [expr {2 * $trim + ([pq_ngspice::value $lines mt$bit] > $::half)}]
+    }
+    return [dict create tcal [expr {[pq_ngspice::value $lines tcal] * 1e9}] \
+        tsoc0 [expr {[pq_ngspice::value $lines tsoc0] * 1e9}] trim $trim \
+        failed [expr {[pq_ngspice::value $lines failed] > $::half}]]
+}
+
+# An interactive save takes a branch current by its vector name, not as i(Vin).
+set saved "save v(vdd) v(soc) v(valid) v(cal_done) v(cal_fail) v(d3) v(d2) v(d1) v(d0) vin#branch\
+    v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0)"
+
+# 1. the converter calibrates itself; d_cosim runs once a process, so this is a run of its own
+set stop [expr {$trst + 30.0 * $tclk}]
+set deck [converter_deck calibration "steps, calibration" "Iin aux iin_src 0"]
+if {[catch {
+    set run [pq_ngspice::start $deck [file join $dir calibration.log]]
+    pq_ngspice::ask $run [list $saved "tran 0.1n [format %.3fn $stop] 0 1n"]
+    set cal [calibration $run $stop]
+    pq_ngspice::stop $run
+} message]} {
+    fail "calibration run: $message"
+}
+set trim [dict get $cal trim]
+puts "trim_code = $trim"
+puts "cal_fail = [dict get $cal failed]"
+puts "first_soc_ns = [format %.3f [dict get $cal tsoc0]]"
+
+# 2. static thresholds at that trim, DAC forced, slow ramps up and down
+set deck [write_deck static "steps, static thresholds" \
+    ".include [file join $root benches linearity_static.sp]"]
+if {[catch {
+    set run [pq_ngspice::start $deck [file join $dir static.log]]
+    set rows [pq_static::transitions $run $trim $vdd]
+    pq_ngspice::stop $run
+} message]} {
+    fail "static run: $message"
+}
+set out [open [file join $dir transitions.txt] w]
+puts $out "# k up_ua down_ua, trim $trim"
+foreach row $rows {
+    puts $out [join $row " "]
+}
+close $out
+set static [pq_linearity::analyse $rows -ideal_lsb 4.0]
+set thresholds [dict get $static thresholds]
+puts "static thresholds (uA): [join [lmap value $thresholds {format %.3f $value}] { }]"
+puts "static_dnl_lsb = [format %.4f [dict get $static dnl_max]]"
+puts "updown_spread_ua = [format %.4f [dict get $static hysteresis_max]]"
+
+# 3. the cases, one conversion each, the input stepped over 1 ns at the start of each SOC
+set inputs {}
+foreach pair [pq_steps::cases $thresholds] {
+    lappend inputs {*}$pair
+}
+set tsoc0 [dict get $cal tsoc0]
+set points [list 0 0]
+set previous 0.0
+set index 0
+foreach input $inputs {
+    set start [expr {$tsoc0 + $index * $tconv}]
+    lappend points [format %.3fn $start] [format %.4fu $previous] \
+        [format %.3fn [expr {$start + 1.0}]] [format %.4fu $input]
+    set previous $input
+    incr index
+}
+set count [llength $inputs]
+set stop [expr {$tsoc0 + $count * $tconv}]
+set source "Iin aux iin_src pwl("
+foreach {time value} $points {
+    append source "\n+ $time $value"
+}
+append source ")"
+set deck [converter_deck cases "steps, cases" $source]
+if {[catch {
+    set run [pq_ngspice::start $deck [file join $dir cases.log]]
+    pq_ngspice::ask $run [list $saved "tran 0.1n [format %.3fn $stop] 0 1n"]
+    set again [calibration $run $stop]
+    if {[dict get $again trim] != $trim || abs([dict get $again tsoc0] - $tsoc0) > 1.0} {
+        error "calibration differs from the first run (trim [dict get $again trim],\
+            first SOC [dict get $again tsoc0] ns)"
+    }
+    set conversions {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$tsoc0 + $index * $tconv}]
+        set first [format %.3fn [expr {$start + 2.0}]]
+        set last [format %.3fn [expr {$start + $tconv - 2.0}]]
+        set read [format %.3fn [expr {$start + 1.8 * $tclk}]]
+        # measure names must not shadow the node vectors they read
+        set commands [list "meas tran msoc find v(soc) at=$first" "meas tran mia find i(Vin) at=$first" \
+            "meas tran mib find i(Vin) at=$last" "meas tran mvalid find v(valid) at=$read"]
+        foreach bit {3 2 1 0} {
+            lappend commands "meas tran md$bit find v(d$bit) at=$read"
+        }
+        lappend commands "print msoc mia mib mvalid md3 md2 md1 md0"
+        set lines [pq_ngspice::ask $run $commands]
+        set levels [lmap bit {3 2 1 0} {pq_ngspice::value $lines md$bit}]
+        set ia [pq_ngspice::value $lines mia]
+        set ib [pq_ngspice::value $lines mib]
+        set aligned [expr {[pq_ngspice::value $lines msoc] > $half && abs($ib - $ia) < 0.1e-6}]
+        lappend conversions [list [lindex $inputs $index] [pq_steps::code $levels $vdd] \
+            [expr {[pq_ngspice::value $lines mvalid] > $half}] $aligned]
+    }
+    pq_ngspice::stop $run
+} message]} {
+    fail "cases run: $message"
+}
+
+lassign [pq_steps::check $thresholds $conversions] errors lines
+foreach line $lines {
+    puts $line
+}
+puts "conversions = $count"
+puts "code_errors = $errors"

@@ -1,0 +1,138 @@
+# tcltest cases for pq_steps (case list, static codes, wrong-code count) and pq_static's ramp windows
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl pq_ngspice.tcl]
+source [file join $here .. tcl pq_static.tcl]
+source [file join $here .. tcl pq_steps.tcl]
+
+# thresholds from a transition list in cases/ (k up down, mean of the two)
+proc thresholds_of {name} {
+    set channel [open [file join $::here cases $name]]
+    set result {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line ne ""} {
+            lassign $line k up down
+            lappend result [expr {($up + $down) / 2.0}]
+        }
+    }
+    close $channel
+    return $result
+}
+
+set ideal [thresholds_of ideal.txt]
+# transition 5 below transition 4 (a coarse boundary that folds back by 0.6 uA)
+set folded [lreplace $ideal 4 4 15.4]
+
+# case list
+test cases-1 {64 pairs: 60 around the thresholds and the four full-scale steps} -body {
+    llength [pq_steps::cases $ideal]
+} -result 64
+
+test cases-2 {2 uA below and above the first threshold, after 70 uA and after 0 uA} -body {
+    lrange [pq_steps::cases $ideal] 0 3
+} -result {{70.0 2.0} {70.0 6.0} {0.0 2.0} {0.0 6.0}}
+
+test cases-3 {cases follow each threshold, not the ideal one} -body {
+    lrange [pq_steps::cases [lreplace $ideal 6 6 29.5]] 24 27
+} -result {{70.0 27.5} {70.0 31.5} {0.0 27.5} {0.0 31.5}}
+
+test cases-4 {full-scale steps close the list} -body {
+    lrange [pq_steps::cases $ideal] end-3 end
+} -result {{64.0 14.0} {0.0 18.0} {0.0 50.0} {70.0 46.0}}
+
+test cases-5 {a list of 14 thresholds is refused} -body {
+    pq_steps::cases [lrange $ideal 0 13]
+} -returnCodes error -match glob -result {expected 15 thresholds*}
+
+# static code
+test expected-1 {codes at and around the ideal thresholds} -body {
+    lmap input {0.0 2.0 4.0 6.0 18.0 46.0 50.0 61.9 62.0 70.0} {pq_steps::expected $ideal $input}
+} -result {0 0 0 1 4 11 12 15 15 15}
+
+test expected-2 {a threshold that folds back is still counted once, in either order} -body {
+    list [pq_steps::expected $folded 15.7] [pq_steps::expected [lreverse $folded] 15.7] \
+        [pq_steps::expected $folded 15.2]
+} -result {4 4 3}
+
+test expected-3 {a garbled threshold is an error} -body {
+    pq_steps::expected [lreplace $ideal 3 3 abc] 20.0
+} -returnCodes error -match glob -result *
+
+# output code from D3..D0
+test code-1 {levels are read MSB first} -body {
+    list [pq_steps::code {1.2 0 1.2 0} 1.2] [pq_steps::code {0 0 0 1.2} 1.2] \
+        [pq_steps::code {1.2 0 0 0} 1.2] [pq_steps::code {0.02 1.19 1.18 0.01} 1.2]
+} -result {10 1 8 6}
+
+test code-2 {a level near VDD/2 is no code} -body {
+    list [pq_steps::code {1.2 0.6 0 0} 1.2] [pq_steps::code {1.08 0.6 0 0} 1.08]
+} -result {-1 -1}
+
+test code-3 {three levels are refused} -body {
+    pq_steps::code {1.2 0 0} 1.2
+} -returnCodes error -match glob -result {expected the levels*}
+
+test code-4 {a garbled level is refused} -body {
+    pq_steps::code {1.2 0 x 0} 1.2
+} -returnCodes error -match glob -result {"x" is not a level}
+
+# wrong-code count
+test check-1 {right codes give no error} -body {
+    pq_steps::check $ideal {{70.0 15 1 1} {2.0 0 1 1} {0.0 0 1 1} {6.0 1 1 1} {64.0 15 1 1} {14.0 3 1 1}}
+} -result {0 {}}
+
+test check-2 {each kind of fault counts once per conversion} -body {
+    lindex [pq_steps::check $ideal {{70.0 15 1 1} {2.0 1 1 1} {6.0 1 0 1} {10.0 2 1 0} {14.0 2 0 0}}] 0
+} -result 4
+
+test check-3 {the line names the conversion, its input and both codes} -body {
+    lindex [pq_steps::check $ideal {{70.0 15 1 1} {6.0 0 1 1}}] 1
+} -result {{conversion 1 at 6.000 uA: code 0, static code 1}}
+
+test check-4 {the count does not depend on where the wrong code stands} -body {
+    set conversions {{70.0 15 1 1} {2.0 0 1 1} {0.0 0 1 1} {6.0 2 1 1}}
+    list [lindex [pq_steps::check $ideal $conversions] 0] \
+        [lindex [pq_steps::check $ideal [lreverse $conversions]] 0]
+} -result {1 1}
+
+test check-5 {a code one off in either direction is wrong} -body {
+    list [lindex [pq_steps::check $ideal {{18.0 3 1 1}}] 0] [lindex [pq_steps::check $ideal {{18.0 5 1 1}}] 0]
+} -result {1 1}
+
+test check-6 {no conversions is an error} -body {
+    pq_steps::check $ideal {}
+} -returnCodes error -match glob -result {no conversions*}
+
+test check-7 {a short threshold list is an error} -body {
+    pq_steps::check [lrange $ideal 1 end] {{2.0 0 1 1}}
+} -returnCodes error -match glob -result {expected 15 thresholds*}
+
+# ramp windows of the static bench
+test window-1 {each window holds its four transitions with room for the ramp's lag} -body {
+    lmap code {0 1 2 3} {pq_static::window $code}
+} -result {{0.0 22.0} {12.0 38.0} {28.0 54.0} {44.0 66.0}}
+
+test window-2 {a retry widens the window on both sides, never below 0 uA} -body {
+    list [pq_static::window 2 8.0] [pq_static::window 0 8.0]
+} -result {{20.0 62.0} {0.0 30.0}}
+
+test nodes-1 {a ramp reads the three fine outputs and the next coarse one, the last one no coarse} -body {
+    list [pq_static::nodes 0] [pq_static::nodes 3]
+} -result {{1 outf1 2 outf2 3 outf3 4 outc1} {13 outf1 14 outf2 15 outf3}}
+
+# ngspice output
+test value-1 {a printed value is found, a missing or non-numeric one is an error} -body {
+    set lines {{f1 = 1.2e+00} {x = nan}}
+    list [pq_ngspice::value $lines f1] [catch {pq_ngspice::value $lines g}] [catch {pq_ngspice::value $lines x}]
+} -result {1.2e+00 1 1}
+
+test failure-1 {simulator errors are recognised} -body {
+    lmap line {{Error: measure  tx  when(WHEN) : out of interval} {doAnalyses: TRAN:  Timestep too small}
+        {tran simulation(s) aborted} {f1 = 1.0}} {pq_ngspice::failure $line}
+} -result {1 1 1 0}
+
+cleanupTests

@@ -1,5 +1,5 @@
 pq_cmp decision time, sense, hysteresis, static current and X level
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * X sources
 * Each X is fed by a current source with 2 Mohm and 100 fF beside it, about what a cascode

@@ -1,5 +1,5 @@
 Loop gain and phase margin of the feedback loops
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * CC-II follower loop of pq_cmp
 * The loop is broken at the 0 V source VLOOP inside pq_cmp, between X and the gate of the input

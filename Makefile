@@ -26,8 +26,11 @@ tcltest:
 	@tclsh tests/all.tcl > build/tcltest.log 2>&1; status=$$?; cat build/tcltest.log; \
 	awk '/Total.*Passed/ {print "tcltest: " $$5 " passed, " $$9 " failed"}' build/tcltest.log; exit $$status
 
+# The CPU time is that of every process the run started and waited for, simulations included.
 signoff: logic build/pq_refbank.sp
 	signoff run $(CONFIG); status=$$?; \
+	times | awk 'NR == 2 { split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
+		printf "signoff run: %.1f CPU-minutes\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }'; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 test: logic logic-test signoff

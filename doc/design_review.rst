@@ -33,15 +33,16 @@ the fix or its test is not yet in place, and the item is listed in ``signoff/pen
        X stage carries the overload, the decision is timed from the worst overload, and bridge delays
        come from the slow Liberty.
      - comparator bench (fine from +66 to -2 uA, coarse from +48 to -2 and -54 to +2 uA, see S3);
-       steps bench cases at 14, 18, 46 and 50 uA after a 70 uA and a 0 uA conversion.
+       steps bench cases 2 uA either side of every static threshold after a 70 uA and a 0 uA
+       conversion.
    * - R3
      - serious
      - For a shared mirror gate, settling time times copy variance is fixed. At 0.3 % copy sigma a
        64 to 14 uA step leaves OC1 above 16 uA at the end of a 25 ns phase 1.
      - The input mirror and the coarse decision share phases 1 and 2 (50 ns). Copy sigma 0.25 uA at
        48 uA, copies within 1 uA 35 ns after any step.
-     - inmirror bench (64 to 14, 0 to 18, 0 to 50, 70 to 46 and 52 to 0 uA); the same steps in the
-       steps bench.
+     - inmirror bench (64 to 14, 0 to 18, 0 to 50, 70 to 46 and 52 to 0 uA); the steps bench
+       converts the first four at speed.
    * - R4
      - serious
      - Matched PMOS copies put about 0.85 pF on RES, and 54 to 6 uA takes about 19 ns at ss_cold
@@ -131,3 +132,112 @@ the fix or its test is not yet in place, and the item is listed in ``signoff/pen
      - The coarse overload is -54 to +48 uA into X, and the decision is timed to a 2 uA opposite
        overdrive from both ends, the longer reported.
      - comparator bench cases decide_coarse_up and decide_coarse_down.
+
+Review of the first cut
+-----------------------
+
+The first converter on transistors was reviewed by reading its netlists and the waveforms of a whole
+sign-off run, and by operating points of the residue path at each corner. A later review of the
+revised residue node (R23 to R27) worked its cases with short decks built from the landed netlists.
+Both are taken into the plan. Most of these findings change the residue path and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - serious
+     - At ss_hot, 60 uA in and DAC code 3, RES sits at 0.315 V and the residue copy carries 4.8 uA
+       less than the coarse copies. Calibration absorbs part of it by setting the DAC 3.2 uA low,
+       and F3 then misses codes 11 and 15.
+     - Open. RES is to be held at the coarse X-node level by an amplifier that drives the gate line
+       of the residue mirror (R23).
+     - ramp_corners and calibration_gain_error, both listed. The own row for the residue copy error
+       comes with the amplifier.
+   * - R15
+     - serious
+     - Residue settling 13.1 ns at ss_hot and 13.8 ns at ss_cold against 10 ns.
+     - Open, with R14. Design target 7 ns at the slow corners on the schematic.
+     - residue_settling, listed.
+   * - R16
+     - serious
+     - The whole run took 296 CPU-minutes, which a machine with 2 cores could not finish within
+       CI's 120 minutes.
+     - The linearity bench takes one up-and-down ramp per DAC code, four per trim instead of
+       fifteen. The steps bench replaces its 133-conversion sweep by static thresholds from the same
+       four ramps. The make target prints the CPU-minutes of the sign-off run.
+     - the CPU-minutes printed by ``.ci/run``.
+   * - R17
+     - serious
+     - The comparator's loop-break source sits inside pq_cmp, which a drawn and extracted core
+       cannot hold.
+     - Open. pq_cmp gets a sense port XS, joined to X in the parent.
+     - stability bench and LVS of the drawn core, both to come.
+   * - R18
+     - serious
+     - The steps bench gave no value, because d_cosim runs its Icarus image once a process.
+     - The steps bench is a Tcl command bench of three ngspice runs: the converter calibrates
+       itself, the static thresholds are measured at the trim it found, and a second converter run
+       takes the cases.
+     - codes_10msps.
+   * - R19
+     - moderate
+     - At tt the ramp bench puts the fine transitions 1 to 2 uA above the static ones.
+     - Open. The residue at the fine sampling edge against its static value comes with the residue
+       redesign.
+     - ramp and residue benches, to come.
+   * - R20
+     - moderate
+     - The linearity bench's up and down trip points differ by 4 to 5 uA at tt. That is the input
+       mirror lagging the ramp, not hysteresis.
+     - The difference is printed as ``updown_spread``. The recorded run at a ramp four times slower
+       is still to be made.
+     - linearity and steps benches.
+   * - R21
+     - moderate
+     - DNL 0.50 LSB worst of the samples at ss_cold, with 6 of 8 samples measured.
+     - Open. A sigma table per block and a target of 0.35 LSB come with the corner work.
+     - dnl, inl, listed.
+   * - R22
+     - minor
+     - The bridge deck ran in no row, two benches named the kit by an absolute path, and
+       pq_inmirror joined two nets through a 1 ohm resistor.
+     - Every bench includes the kit through ``$PDK_ROOT``, and the input mirror's bias port is its
+       diode node. The bridge row is still open.
+     - the whole sign-off run.
+   * - R23
+     - serious
+     - A buffer built from pq_cmp's X stage takes 19 to 31 ns to settle at the slow corners.
+     - Open. The residue node is to be an amplifier-regulated PMOS mirror with about 100 MHz of
+       closed-loop bandwidth.
+     - residue_settling, listed.
+   * - R24
+     - serious
+     - The buffer's loop has 39.5 to 44.6 degrees at ss_cold over its output current, and its worst
+       point is a zero residue.
+     - Open. The new loop is to be compensated for its whole output range and swept by the
+       stability bench.
+     - cc2_phase_margin, once the loop exists.
+   * - R25
+     - serious
+     - The X stage's small output devices give a copy sigma four to six times the 0.12 uA target.
+     - Open. Mirror devices of about 16 um2 with L of 1 um or more.
+     - a copy row on the residue mirror with 8 samples, to come; dnl.
+   * - R26
+     - serious
+     - A sweep that brackets the at-speed trip point already carries any settling shift, so cases
+       placed from it cannot see the shift.
+     - The cases sit 2 uA either side of each static threshold, measured by the bench itself at the
+       trim that the converter's own calibration finds.
+     - codes_10msps.
+   * - R27
+     - serious
+     - A linearity ramp slow enough for 0.5 uA of lag would bring the run to 320 to 430
+       CPU-minutes.
+     - The 0.064 uA/ns ramp stays, with the mean of the two trip points and one ramp per DAC code.
+     - the CPU-minutes printed by ``.ci/run``; the slow-ramp record of R20 is still to be made.

@@ -71,7 +71,7 @@ failing item is listed in `signoff/pending`, with its measured figure and reason
 | `analog/` | one hand-written SPICE subcircuit per block (`pq_refbank.sp` is typed out by `tools/gen_refbank.tcl`) |
 | `rtl/pq_ctrl.sv` | control logic: phases, encoders, DAC code, trim search |
 | `benches/` | ngspice testbenches, one per group of rows |
-| `tcl/` | DNL and INL measurement, the linearity command bench, the gate-netlist converter |
-| `tests/` | tcltest suite and its synthetic transition lists in `tests/cases/`, Icarus self-check of pq_ctrl |
+| `tcl/` | DNL and INL measurement, static thresholds from slow ramps, the linearity and steps command benches and their ngspice driver, the gate-netlist converter |
+| `tests/` | tcltest suite (DNL and INL, the steps bench's cases and code check) and its synthetic transition lists in `tests/cases/`, Icarus self-check of pq_ctrl |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, block interfaces, design review and design failures |

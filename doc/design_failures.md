@@ -126,9 +126,21 @@ is a DUMP node held at the RES level and the copies' drain voltage matched to th
 The first steps bench ran a short analysis to read the clock, then the sweep, then the cases, each a new
 transient. d_cosim's Icarus image can run only once in an ngspice process ("This VVP simulation has already run"),
 so the logic sat idle after the first analysis and the bench gave no conversions (whole sign-off run, every
-corner). The bench is now one transient that pauses after the sweep (`stop when`), places the cases from the trip
-points read off the vectors, and resumes, with its clock period taken from `.csparam`. At tt and 40 MHz it now
-runs to the end, and misses codes on both sides of several trip points, which is not analysed yet.
+corner). A second version paused one transient after the sweep and resumed it with the cases, and missed codes
+at 40 MHz for reasons that were not analysed. The bench is now a Tcl command bench of three ngspice processes: the
+converter calibrates itself, the static deck measures the thresholds at the trim it found, and a second converter
+run repeats the calibration (the trim must agree) and converts the cases placed from those thresholds.
+
+An interactive `save i(Vin)` saves no branch current, so every later measure of i(Vin) failed. The bench saves
+`vin#branch`, which `i(Vin)` then finds.
+
+## Static thresholds beyond the ramp window at ss_hot
+
+At ss_hot the fine comparator F3 at DAC code 3 (transition 15, ideally 60 uA) did not trip on the ramp from 44 to
+66 uA, and on the retry from 40 to 70 uA it tripped only after the top of the ramp (steps bench, `signoff sim` at
+ss_hot). The trip points lie near 70 uA going up and 65 uA going down, which is the residue copy running low at
+high input (R14), not a bench fault. The retry window is now 8 uA wider on each side, so the bench reports that
+threshold instead of no value.
 
 ## Linearity bench at ss_hot and ff_cold
 

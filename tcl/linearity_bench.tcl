@@ -32,7 +32,10 @@ puts $out ".end"
 close $out
 
 proc report {run label trim} {
-    set rows [pq_static::transitions $run $trim $::vdd]
+    set rows [pq_static::transitions $run $trim $::vdd $::first]
+    if {![llength $::first]} {
+        set ::first [lrange $rows 0 3]
+    }
     set file [file join $::dir transitions_$label.txt]
     set out [open $file w]
     puts $out "# k up_ua down_ua, trim $trim"
@@ -65,6 +68,7 @@ if {[catch {
     }
     set found $code
 
+    set first {}
     set raw [report $run mid 16]
     set cal [report $run found $found]
     # The trim one code below the found one shows what the search's rounding is worth. It is run on

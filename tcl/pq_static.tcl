@@ -84,9 +84,12 @@ proc pq_static::ramp {run code trim vdd low high step} {
 # All 15 transitions at one trim code, four ramps. A ramp that stops on its time step or misses a
 # trip point runs once more with a finer step and a window 8 uA wider on each side, which holds a
 # transition up to about 5 uA beyond its ideal window; a second failure is an error.
-proc pq_static::transitions {run trim vdd {report stdout}} {
-    set rows {}
-    foreach code {0 1 2 3} {
+#
+# At DAC code 0 every DAC cell is steered to DUMP, so the first ramp does not depend on the trim. A
+# caller that measures several trims on one sample can pass that ramp's rows as 'first'.
+proc pq_static::transitions {run trim vdd {first {}} {report stdout}} {
+    set rows $first
+    foreach code [expr {[llength $first] ? {1 2 3} : {0 1 2 3}}] {
         lassign [window $code] low high
         if {[catch {ramp $run $code $trim $vdd $low $high 2n} result]} {
             puts $report "ramp at DAC code $code, trim $trim, run again: $result"

@@ -124,6 +124,49 @@ test nodes-1 {a ramp reads the three fine outputs and the next coarse one, the l
     list [pq_static::nodes 0] [pq_static::nodes 3]
 } -result {{1 outf1 2 outf2 3 outf3 4 outc1} {13 outf1 14 outf2 15 outf3}}
 
+# ramp sequence, with the simulator replaced by ideal trip points 1 uA either side of 4k uA
+proc fake_ramps {failing} {
+    set ::ramps {}
+    proc pq_static::ramp {run code trim vdd low high step} [string map [list @failing@ $failing] {
+        lappend ::ramps [list $code $low $high $step]
+        if {$code == @failing@ && $step eq "2n"} {
+            error "measure tup15 out of interval"
+        }
+        set rows {}
+        foreach {k node} [pq_static::nodes $code] {
+            lappend rows [list $k [expr {4.0 * $k + 1.0}] [expr {4.0 * $k - 1.0}]]
+        }
+        return $rows
+    }]
+}
+
+test ramps-1 {four ramps give the 15 transitions in order} -body {
+    fake_ramps -1
+    set rows [pq_static::transitions run 13 1.2 {} [open /dev/null w]]
+    list [llength $rows] [lindex $rows 0] [lindex $rows end] [lmap ramp $::ramps {lindex $ramp 0}]
+} -result {15 {1 5.0 3.0} {15 61.0 59.0} {0 1 2 3}}
+
+test ramps-2 {given the DAC code 0 rows, that ramp is not run again} -body {
+    fake_ramps -1
+    set first {{1 5.5 3.5} {2 9.0 7.0} {3 13.0 11.0} {4 17.0 15.0}}
+    set rows [pq_static::transitions run 13 1.2 $first [open /dev/null w]]
+    list [lindex $rows 0] [llength $rows] [lmap ramp $::ramps {lindex $ramp 0}]
+} -result {{1 5.5 3.5} 15 {1 2 3}}
+
+test ramps-3 {a failed ramp runs again once, wider and with a finer step} -body {
+    fake_ramps 3
+    set rows [pq_static::transitions run 13 1.2 {} [open /dev/null w]]
+    list [llength $rows] [lrange $::ramps end-1 end]
+} -result {15 {{3 44.0 66.0 2n} {3 36.0 74.0 0.5n}}}
+
+test ramps-4 {a ramp that fails twice is an error, not a missing transition} -body {
+    fake_ramps -1
+    proc pq_static::ramp {run code trim vdd low high step} {
+        error "timestep too small"
+    }
+    pq_static::transitions run 13 1.2 {} [open /dev/null w]
+} -returnCodes error -result {timestep too small}
+
 # ngspice output
 test value-1 {a printed value is found, a missing or non-numeric one is an error} -body {
     set lines {{f1 = 1.2e+00} {x = nan}}

@@ -27,10 +27,13 @@ tcltest:
 	awk '/Total.*Passed/ {print "tcltest: " $$5 " passed, " $$9 " failed"}' build/tcltest.log; exit $$status
 
 # The CPU time is that of every process the run started and waited for, simulations included.
+# times runs in this shell, not in a pipeline, which would report a subshell's zero.
 signoff: logic build/pq_refbank.sp
 	signoff run $(CONFIG); status=$$?; \
-	times | awk 'NR == 2 { split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
-		printf "signoff run: %.1f CPU-minutes\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }'; \
+	times > build/signoff_times.txt; \
+	awk 'NR == 2 { split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
+		printf "signoff run: %.1f CPU-minutes\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }' \
+		build/signoff_times.txt; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 test: logic logic-test signoff

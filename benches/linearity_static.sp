@@ -3,6 +3,10 @@
 .param b3lvl=0 b2lvl=0 callvl=0 ilo=0 ihi=0 tramp=250n
 .param t4a=0 t3a=0 t2a=0 t1a=0 t0a=0 t4b=0 t3b=0 t2b=0 t1b=0 t0b=0
 
+* After alterparam and reset the operating point can fail at ff_cold ("trouble with node iref").
+* A 1 Tohm shunt on every node lets it converge and carries about 1 pA.
+.options rshunt=1e12
+
 VDD vdd 0 {vdd}
 Vaux aux 0 {vdd}
 

@@ -169,8 +169,10 @@ Both are taken into the plan. Most of these findings change the residue path and
      - The whole run took 296 CPU-minutes, which a machine with 2 cores could not finish within
        CI's 120 minutes.
      - The linearity bench takes one up-and-down ramp per DAC code, four per trim instead of
-       fifteen. The steps bench replaces its 133-conversion sweep by static thresholds from the same
-       four ramps. The make target prints the CPU-minutes of the sign-off run.
+       fifteen, and measures the trim-independent ramp at DAC code 0 once a sample. The steps bench
+       replaces its 133-conversion sweep by static thresholds from the same four ramps. The input
+       mirror's copy row has a short deck of its own, so its eight samples skip the step sequence.
+       The make target prints the CPU-minutes of the sign-off run.
      - the CPU-minutes printed by ``.ci/run``.
    * - R17
      - serious
@@ -207,8 +209,9 @@ Both are taken into the plan. Most of these findings change the residue path and
      - minor
      - The bridge deck ran in no row, two benches named the kit by an absolute path, and
        pq_inmirror joined two nets through a 1 ohm resistor.
-     - Every bench includes the kit through ``$PDK_ROOT``, and the input mirror's bias port is its
-       diode node. The bridge row is still open.
+     - Every bench includes the kit through ``$PDK_ROOT``. The 1 ohm resistor stays, because
+       wiring the port straight stopped the power bench on a time step (doc/design_failures.md).
+       The bridge row is still open.
      - the whole sign-off run.
    * - R23
      - serious

@@ -8,14 +8,18 @@ namespace eval pq_static {
     namespace export window transitions
     # input slope of every ramp, uA/ns
     variable slope 0.064
+    # extra window width (uA) that the last ramp at each DAC code needed
+    variable widened
+    array set widened {}
 }
 
 # Input window of the ramp at DAC code c: its three fine transitions 16c+4, +8, +12 and the coarse one
 # at 16(c+1). The trip points lag the input by about 2.5 uA each way at this slope, so the window
-# reaches 4 uA below the first and 6 uA past the last. A retry widens it by 'extra' uA each side.
+# reaches 5 uA below the first and 5 uA past the last (the fine one at 60 uA for code 3).
+# A retry widens it by 'extra' uA each side.
 proc pq_static::window {code {extra 0}} {
-    set low [expr {max(0.0, 16.0 * $code - 4.0 - $extra)}]
-    set high [expr {16.0 * $code + ($code < 3 ? 22.0 : 18.0) + $extra}]
+    set low [expr {max(0.0, 16.0 * $code - 1.0 - $extra)}]
+    set high [expr {16.0 * $code + ($code < 3 ? 21.0 : 17.0) + $extra}]
     return [list $low $high]
 }
 
@@ -81,21 +85,35 @@ proc pq_static::ramp {run code trim vdd low high step} {
     return $result
 }
 
-# All 15 transitions at one trim code, four ramps. A ramp that stops on its time step or misses a
-# trip point runs once more with a finer step and a window 8 uA wider on each side, which holds a
-# transition up to about 5 uA beyond its ideal window; a second failure is an error.
+# All 15 transitions at one trim code, four ramps. A ramp that misses a trip point runs again with a
+# window 8 uA wider on each side, and a ramp that stops on its time step runs again with a finer
+# step. Three failures in a row are an error. The window that worked is kept for that DAC code, so
+# the next trim on the same sample starts from it.
 #
 # At DAC code 0 every DAC cell is steered to DUMP, so the first ramp does not depend on the trim. A
 # caller that measures several trims on one sample can pass that ramp's rows as 'first'.
 proc pq_static::transitions {run trim vdd {first {}} {report stdout}} {
+    variable widened
     set rows $first
     foreach code [expr {[llength $first] ? {1 2 3} : {0 1 2 3}}] {
-        lassign [window $code] low high
-        if {[catch {ramp $run $code $trim $vdd $low $high 2n} result]} {
-            puts $report "ramp at DAC code $code, trim $trim, run again: $result"
-            lassign [window $code 8.0] low high
-            set result [ramp $run $code $trim $vdd $low $high 0.5n]
+        set extra [expr {[info exists widened($code)] ? $widened($code) : 0.0}]
+        set step 2n
+        for {set attempt 1} {1} {incr attempt} {
+            lassign [window $code $extra] low high
+            if {![catch {ramp $run $code $trim $vdd $low $high $step} result]} {
+                break
+            }
+            if {$attempt == 3} {
+                error $result
+            }
+            puts $report "ramp at DAC code $code, trim $trim, from $low to $high uA, run again: $result"
+            if {[string match -nocase "*timestep too small*" $result]} {
+                set step 0.5n
+            } else {
+                set extra [expr {$extra + 8.0}]
+            }
         }
+        set widened($code) $extra
         lappend rows {*}$result
     }
     return [lsort -integer -index 0 $rows]

@@ -114,23 +114,29 @@ test check-7 {a short threshold list is an error} -body {
 # ramp windows of the static bench
 test window-1 {each window holds its four transitions with room for the ramp's lag} -body {
     lmap code {0 1 2 3} {pq_static::window $code}
-} -result {{0.0 22.0} {12.0 38.0} {28.0 54.0} {44.0 66.0}}
+} -result {{0.0 21.0} {15.0 37.0} {31.0 53.0} {47.0 65.0}}
 
 test window-2 {a retry widens the window on both sides, never below 0 uA} -body {
     list [pq_static::window 2 8.0] [pq_static::window 0 8.0]
-} -result {{20.0 62.0} {0.0 30.0}}
+} -result {{23.0 61.0} {0.0 29.0}}
 
 test nodes-1 {a ramp reads the three fine outputs and the next coarse one, the last one no coarse} -body {
     list [pq_static::nodes 0] [pq_static::nodes 3]
 } -result {{1 outf1 2 outf2 3 outf3 4 outc1} {13 outf1 14 outf2 15 outf3}}
 
-# ramp sequence, with the simulator replaced by ideal trip points 1 uA either side of 4k uA
-proc fake_ramps {failing} {
+# ramp sequence, with the simulator replaced by ideal trip points 1 uA either side of 4k uA. The
+# fake fails a ramp at DAC code 3 whose window ends below 'reach' uA, as a trip point beyond the
+# window does, and a ramp with the 2 ns step when 'stiff' is set, as a time-step failure does.
+proc fake_ramps {reach {stiff 0}} {
     set ::ramps {}
-    proc pq_static::ramp {run code trim vdd low high step} [string map [list @failing@ $failing] {
+    array unset ::pq_static::widened
+    proc pq_static::ramp {run code trim vdd low high step} [string map [list @reach@ $reach @stiff@ $stiff] {
         lappend ::ramps [list $code $low $high $step]
-        if {$code == @failing@ && $step eq "2n"} {
-            error "measure tup15 out of interval"
+        if {$code == 3 && $high < @reach@} {
+            error "transition 15: outf3 crosses VDD/2 after the peak"
+        }
+        if {$code == 3 && @stiff@ && $step eq "2n"} {
+            error "doAnalyses: TRAN:  Timestep too small"
         }
         set rows {}
         foreach {k node} [pq_static::nodes $code] {
@@ -140,32 +146,53 @@ proc fake_ramps {failing} {
     }]
 }
 
+proc quiet {} {
+    return [open /dev/null w]
+}
+
 test ramps-1 {four ramps give the 15 transitions in order} -body {
-    fake_ramps -1
-    set rows [pq_static::transitions run 13 1.2 {} [open /dev/null w]]
+    fake_ramps 0
+    set rows [pq_static::transitions run 13 1.2 {} [quiet]]
     list [llength $rows] [lindex $rows 0] [lindex $rows end] [lmap ramp $::ramps {lindex $ramp 0}]
 } -result {15 {1 5.0 3.0} {15 61.0 59.0} {0 1 2 3}}
 
 test ramps-2 {given the DAC code 0 rows, that ramp is not run again} -body {
-    fake_ramps -1
+    fake_ramps 0
     set first {{1 5.5 3.5} {2 9.0 7.0} {3 13.0 11.0} {4 17.0 15.0}}
-    set rows [pq_static::transitions run 13 1.2 $first [open /dev/null w]]
+    set rows [pq_static::transitions run 13 1.2 $first [quiet]]
     list [lindex $rows 0] [llength $rows] [lmap ramp $::ramps {lindex $ramp 0}]
 } -result {{1 5.5 3.5} 15 {1 2 3}}
 
-test ramps-3 {a failed ramp runs again once, wider and with a finer step} -body {
-    fake_ramps 3
-    set rows [pq_static::transitions run 13 1.2 {} [open /dev/null w]]
+test ramps-3 {a trip point beyond the window widens it by 8 uA each side} -body {
+    fake_ramps 70.0
+    set rows [pq_static::transitions run 13 1.2 {} [quiet]]
     list [llength $rows] [lrange $::ramps end-1 end]
-} -result {15 {{3 44.0 66.0 2n} {3 36.0 74.0 0.5n}}}
+} -result {15 {{3 47.0 65.0 2n} {3 39.0 73.0 2n}}}
 
-test ramps-4 {a ramp that fails twice is an error, not a missing transition} -body {
-    fake_ramps -1
-    proc pq_static::ramp {run code trim vdd low high step} {
-        error "timestep too small"
-    }
-    pq_static::transitions run 13 1.2 {} [open /dev/null w]
-} -returnCodes error -result {timestep too small}
+test ramps-4 {twice beyond the window widens it twice} -body {
+    fake_ramps 80.0
+    set rows [pq_static::transitions run 13 1.2 {} [quiet]]
+    list [llength $rows] [lrange $::ramps end-2 end]
+} -result {15 {{3 47.0 65.0 2n} {3 39.0 73.0 2n} {3 31.0 81.0 2n}}}
+
+test ramps-5 {the next trim starts from the widened window} -body {
+    fake_ramps 70.0
+    pq_static::transitions run 13 1.2 {} [quiet]
+    set ::ramps {}
+    pq_static::transitions run 14 1.2 {} [quiet]
+    lindex $::ramps end
+} -result {3 39.0 73.0 2n}
+
+test ramps-6 {a time-step failure runs the same window with a finer step} -body {
+    fake_ramps 0 1
+    set rows [pq_static::transitions run 13 1.2 {} [quiet]]
+    list [llength $rows] [lrange $::ramps end-1 end]
+} -result {15 {{3 47.0 65.0 2n} {3 47.0 65.0 0.5n}}}
+
+test ramps-7 {a ramp that fails three times is an error, not a missing transition} -body {
+    fake_ramps 90.0
+    pq_static::transitions run 13 1.2 {} [quiet]
+} -returnCodes error -result {transition 15: outf3 crosses VDD/2 after the peak}
 
 # ngspice output
 test value-1 {a printed value is found, a missing or non-numeric one is an error} -body {

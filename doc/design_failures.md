@@ -137,15 +137,26 @@ An interactive `save i(Vin)` saves no branch current, so every later measure of 
 ## Static thresholds beyond the ramp window at ss_hot
 
 At ss_hot the fine comparator F3 at DAC code 3 (transition 15, ideally 60 uA) did not trip on the ramp from 44 to
-66 uA, and on the retry from 40 to 70 uA it tripped only after the top of the ramp (steps bench, `signoff sim` at
-ss_hot). The trip points lie near 70 uA going up and 65 uA going down, which is the residue copy running low at
-high input (R14), not a bench fault. The retry window is now 8 uA wider on each side, so the bench reports that
-threshold instead of no value.
+66 uA, and on a retry from 40 to 70 uA it tripped only after the top of the ramp (steps bench, `signoff sim` at
+ss_hot). With mismatch the same transition went past 74 uA (linearity bench, ss_hot sample 2 of the whole run of
+commit b9f4bec), and transition 11 (F3 at DAC code 2) left its window too. The trip points lie near 70 uA going
+up and 65 uA going down at ss_hot without mismatch, which is the residue copy running low at high input (R14), not
+a bench fault. A ramp that misses a trip point now runs again with its window 8 uA wider on each side, up to
+twice, and the window that worked is kept for the next trim of the same sample. The bench then reports the
+threshold, 1.1 to 1.6 LSB of DNL after calibration, instead of no value.
 
-## Linearity bench at ss_hot and ff_cold
+## Operating point of the static deck at ff_cold
 
-With the window widened to 8 uA either side, the linearity bench still gives no value at ss_hot and ff_cold: for
-transition 15 (fine comparator F3 with the DAC at code 3, around 60 uA) the comparator output does not cross VDD/2
-twice during the up and down ramp, so the down trip point is missing (second whole run, commit 6476559, which had
-not finished when these notes were written). This matches the missing codes of the ramp bench at ss_hot and is
-listed with the dnl and inl rows.
+In the same run two ff_cold samples of the linearity bench stopped with "Transient op failed, timestep too small,
+trouble with node iref" on the operating point after an alterparam and reset, once in the trial sequence and once
+on a ramp. gmin, source-stepping and noopiter settings did not help when the failing run was repeated on its own.
+A 1 Tohm shunt on every node (`.options rshunt=1e12` in the static deck, about 1 pA a node) lets both samples
+converge, and they then gave 0.29 and 0.30 LSB.
+
+## Power bench on a time step without the input mirror's 1 ohm resistor
+
+Wiring pq_inmirror's bias port straight to its diode node, in place of the 1 ohm resistor between them, stopped
+the power bench at tt with "Timestep too small" at 4.13 us, at an inner node of the fine comparator F1 (whole run
+of commit b9f4bec, and again on its own). With the resistor back the bench runs and gives 0.732 mW. The resistor
+stays until the comparator's XS port changes the fine row, and the cause of the time-step failure is not found
+yet.

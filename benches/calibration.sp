@@ -26,7 +26,7 @@ Cc cal_done 0 10f
 Cf cal_fail 0 10f
 
 .control
-save v(vdd) v(rst_n) v(soc) v(valid) v(cal_done) v(cal_fail) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0) v(xadc.outf1) v(xadc.calsel) v(xadc.xan.res) v(xadc.xan.xf1) v(clk) v(xadc.b3) v(xadc.b2) v(xadc.xan.vnc) v(xadc.xan.vnx) v(xadc.xan.ical) v(iref) v(xadc.xan.xref.pg) v(xadc.xan.xc3) v(xadc.xan.xin.m)
+save v(vdd) v(rst_n) v(soc) v(valid) v(cal_done) v(cal_fail) v(xadc.t4) v(xadc.t3) v(xadc.t2) v(xadc.t1) v(xadc.t0) v(xadc.outf1) v(xadc.calsel) v(xadc.xan.res) v(xadc.xan.xf1) v(clk) v(xadc.b3) v(xadc.b2) v(xadc.xan.vnc) v(xadc.xan.vnx) v(xadc.xan.ical) v(iref) v(xadc.xan.xref.pg) v(xadc.xan.xc3) v(xadc.xan.ibin)
 save @n.xadc.xan.xcore.xdac.xmca.nsg13_lv_pmos[ids] @n.xadc.xan.xcore.xdac.xmcb.nsg13_lv_pmos[ids] @n.xadc.xan.xcore.xdac.xmcc.nsg13_lv_pmos[ids]
 tran 0.1n 4.2u 0 0.5n
 meas tran vsup find v(vdd) at=300n

@@ -1,11 +1,11 @@
 * converter without its control logic, for static threshold runs with the DAC code, trim and CALSEL forced
 .include ../analog/pq_analog.sp
-.param b3lvl=0 b2lvl=0 callvl=0 ilo=0 ihi=0 tramp=250n
-.param t4a=0 t3a=0 t2a=0 t1a=0 t0a=0 t4b=0 t3b=0 t2b=0 t1b=0 t0b=0
 
-* After alterparam and reset the operating point can fail at ff_cold ("trouble with node iref").
-* A 1 Tohm shunt on every node lets it converge and carries about 1 pA.
-.options rshunt=1e12
+* The command benches set the sources below with alter, so the circuit is loaded once and keeps its
+* mismatch sample. Every run starts from a new operating point. Plain Newton never converges on it from
+* scratch, so it goes straight to gmin stepping. The 1 Tohm shunt on every node helps that at ff_cold
+* and carries about 1 pA.
+.options noopiter rshunt=1e12
 
 VDD vdd 0 {vdd}
 Vaux aux 0 {vdd}
@@ -14,20 +14,20 @@ Vaux aux 0 {vdd}
 Iref aux iref 16u
 Rref iref 0 20meg
 Cref iref 0 0.5p
-Iin aux iin_src pwl(0 {ilo} 50n {ilo} {50n + tramp} {ihi} {50n + 2 * tramp} {ilo})
+Iin aux iin_src pwl(0 0 1u 0)
 Vin iin_src iin 0
 Rin iin 0 20meg
 Cin iin 0 0.5p
 
-* forced controls through the same standard cells as the logic drives; trim steps a to b at 10 ns
-Vb3 b3in 0 {b3lvl}
-Vb2 b2in 0 {b2lvl}
-Vcal calin 0 {callvl}
-Vt4 t4in 0 pwl(0 {t4a} 10n {t4a} 10.2n {t4b})
-Vt3 t3in 0 pwl(0 {t3a} 10n {t3a} 10.2n {t3b})
-Vt2 t2in 0 pwl(0 {t2a} 10n {t2a} 10.2n {t2b})
-Vt1 t1in 0 pwl(0 {t1a} 10n {t1a} 10.2n {t1b})
-Vt0 t0in 0 pwl(0 {t0a} 10n {t0a} 10.2n {t0b})
+* forced controls through the same standard cells as the logic drives
+Vb3 b3in 0 dc 0
+Vb2 b2in 0 dc 0
+Vcal calin 0 dc 0
+Vt4 t4in 0 pwl(0 0 1u 0)
+Vt3 t3in 0 pwl(0 0 1u 0)
+Vt2 t2in 0 pwl(0 0 1u 0)
+Vt1 t1in 0 pwl(0 0 1u 0)
+Vt0 t0in 0 pwl(0 0 1u 0)
 Xb3 b3 b3in vdd 0 sg13g2_buf_1
 Xb3b b3b b3in vdd 0 sg13g2_inv_1
 Xb2 b2 b2in vdd 0 sg13g2_buf_1

@@ -28,7 +28,8 @@ Cf cal_fail 0 10f
 
 .control
 save v(vdd) v(soc) v(cal_done) v(d3) v(d2) v(d1) v(d0) i(VDD) i(Vrefs)
-tran 0.1n 4.4u 0 0.5n
+* With a 0.5 ns maximum step the run stopped on its time step at 4.13 us in the fine row.
+tran 0.1n 4.4u 0 1n
 meas tran vsup find v(vdd) at=300n
 let half = vsup / 2
 meas tran tdone when v(cal_done)=$&half rise=1

@@ -209,9 +209,9 @@ Both are taken into the plan. Most of these findings change the residue path and
      - minor
      - The bridge deck ran in no row, two benches named the kit by an absolute path, and
        pq_inmirror joined two nets through a 1 ohm resistor.
-     - Every bench includes the kit through ``$PDK_ROOT``. The 1 ohm resistor stays, because
-       wiring the port straight stopped the power bench on a time step (doc/design_failures.md).
-       The bridge row is still open.
+     - Every bench includes the kit through ``$PDK_ROOT``, and the input mirror's bias port is its
+       diode node. The power bench then needed a 1 ns maximum step (doc/design_failures.md). The
+       bridge row is still open.
      - the whole sign-off run.
    * - R23
      - serious

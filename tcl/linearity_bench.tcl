@@ -55,10 +55,8 @@ if {[catch {
     set previous 16
     foreach bit {16 8 4 2 1} {
         set trial [expr {$code | $bit}]
-        set commands [list "alterparam callvl=$vdd" "alterparam b3lvl=$vdd" "alterparam b2lvl=$vdd" \
-            "alterparam ilo=0" "alterparam ihi=0"]
-        lappend commands {*}[pq_static::trim_params $previous $trial $vdd] reset "tran 1n 210n" \
-            "meas tran f1 find v(outf1) at=210n"
+        set commands [pq_static::controls 3 1 $previous $trial $vdd]
+        lappend commands [pq_static::input 0 0 100] "tran 1n 210n" "meas tran f1 find v(outf1) at=210n"
         set f1 [pq_ngspice::value [pq_ngspice::ask $run $commands] f1]
         if {$f1 > $vdd / 2.0} {
             set code $trial

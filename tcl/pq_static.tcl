@@ -39,14 +39,23 @@ proc pq_static::level {bit vdd} {
     expr {$bit ? $vdd : 0}
 }
 
-# alterparam lines that step the trim from one code to another 10 ns into the run
-proc pq_static::trim_params {from to vdd} {
-    set changes {}
+# alter lines that set the DAC code, CALSEL and the trim, the trim stepping from one code to
+# another 10 ns into the run
+proc pq_static::controls {code calsel from to vdd} {
+    set changes [list "alter vb3 dc = [level [expr {$code >= 2}] $vdd]" \
+        "alter vb2 dc = [level [expr {$code % 2}] $vdd]" "alter vcal dc = [level $calsel $vdd]"]
     foreach bit {4 3 2 1 0} {
-        lappend changes "alterparam t${bit}a=[level [expr {($from >> $bit) & 1}] $vdd]"
-        lappend changes "alterparam t${bit}b=[level [expr {($to >> $bit) & 1}] $vdd]"
+        set before [level [expr {($from >> $bit) & 1}] $vdd]
+        set after [level [expr {($to >> $bit) & 1}] $vdd]
+        lappend changes "alter @vt$bit\[pwl\] = \[ 0 $before 10n $before 10.2n $after \]"
     }
     return $changes
+}
+
+# alter line for the input: held at 'low' for 50 ns, up to 'high' and back down at the ramp's slope
+proc pq_static::input {low high rise} {
+    set peak [expr {50.0 + $rise}]
+    return "alter @iin\[pwl\] = \[ 0 ${low}u 50n ${low}u ${peak}n ${high}u [expr {$peak + $rise}]n ${low}u \]"
 }
 
 # One slow ramp up and down at DAC code c. Returns {k up_ua down_ua} for each of its transitions,
@@ -56,11 +65,8 @@ proc pq_static::ramp {run code trim vdd low high step} {
     set rise [expr {($high - $low) / $slope}]
     set peak [expr {50.0 + $rise}]
     set half [expr {$vdd / 2.0}]
-    set commands [list "alterparam callvl=0" "alterparam b3lvl=[level [expr {$code >= 2}] $vdd]" \
-        "alterparam b2lvl=[level [expr {$code % 2}] $vdd]" \
-        "alterparam ilo=${low}u" "alterparam ihi=${high}u" "alterparam tramp=${rise}n"]
-    lappend commands {*}[trim_params $trim $trim $vdd] reset \
-        "tran $step [format %.1fn [expr {$peak + $rise + 10.0}]]"
+    set commands [controls $code 0 $trim $trim $vdd]
+    lappend commands [input $low $high $rise] "tran $step [format %.1fn [expr {$peak + $rise + 10.0}]]"
     set names {}
     foreach {k node} [nodes $code] {
         lappend commands "meas tran tup$k when v($node)=$half cross=1 from=50n" \
@@ -86,8 +92,8 @@ proc pq_static::ramp {run code trim vdd low high step} {
 }
 
 # All 15 transitions at one trim code, four ramps. A ramp that misses a trip point runs again with a
-# window 8 uA wider on each side, and a ramp that stops on its time step runs again with a finer
-# step. Three failures in a row are an error. The window that worked is kept for that DAC code, so
+# window 8 uA wider on each side, a ramp whose operating point fails runs again after a reload, and a
+# ramp that stops on its time step runs again with a finer step. Three failures in a row are an error. The window that worked is kept for that DAC code, so
 # the next trim on the same sample starts from it.
 #
 # At DAC code 0 every DAC cell is steered to DUMP, so the first ramp does not depend on the trim. A
@@ -107,7 +113,10 @@ proc pq_static::transitions {run trim vdd {first {}} {report stdout}} {
                 error $result
             }
             puts $report "ramp at DAC code $code, trim $trim, from $low to $high uA, run again: $result"
-            if {[string match -nocase "*timestep too small*" $result]} {
+            if {[string match -nocase "*op failed*" $result]} {
+                # A reload starts the operating point from scratch, not from the last solution.
+                pq_ngspice::ask $run reset
+            } elseif {[string match -nocase "*timestep too small*" $result]} {
                 set step 0.5n
             } else {
                 set extra [expr {$extra + 8.0}]

@@ -120,6 +120,18 @@ test window-2 {a retry widens the window on both sides, never below 0 uA} -body 
     list [pq_static::window 2 8.0] [pq_static::window 0 8.0]
 } -result {{23.0 61.0} {0.0 29.0}}
 
+test controls-1 {full code with CALSEL, trim stepping from 16 to 13, bit by bit} -body {
+    pq_static::controls 3 1 16 13 1.2
+} -result {{alter vb3 dc = 1.2} {alter vb2 dc = 1.2} {alter vcal dc = 1.2} {alter @vt4[pwl] = [ 0 1.2 10n 1.2 10.2n 0 ]} {alter @vt3[pwl] = [ 0 0 10n 0 10.2n 1.2 ]} {alter @vt2[pwl] = [ 0 0 10n 0 10.2n 1.2 ]} {alter @vt1[pwl] = [ 0 0 10n 0 10.2n 0 ]} {alter @vt0[pwl] = [ 0 0 10n 0 10.2n 1.2 ]}}
+
+test controls-2 {DAC code 2 is B3 alone, code 1 is B2 alone} -body {
+    list [lrange [pq_static::controls 2 0 13 13 1.08] 0 2] [lrange [pq_static::controls 1 0 13 13 1.08] 0 1]
+} -result {{{alter vb3 dc = 1.08} {alter vb2 dc = 0} {alter vcal dc = 0}} {{alter vb3 dc = 0} {alter vb2 dc = 1.08}}}
+
+test input-1 {the input ramp peaks one rise time after its 50 ns hold and returns} -body {
+    pq_static::input 31.0 53.0 343.75
+} -result {alter @iin[pwl] = [ 0 31.0u 50n 31.0u 393.75n 53.0u 737.5n 31.0u ]}
+
 test nodes-1 {a ramp reads the three fine outputs and the next coarse one, the last one no coarse} -body {
     list [pq_static::nodes 0] [pq_static::nodes 3]
 } -result {{1 outf1 2 outf2 3 outf3 4 outc1} {13 outf1 14 outf2 15 outf3}}

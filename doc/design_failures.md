@@ -147,16 +147,23 @@ threshold, 1.1 to 1.6 LSB of DNL after calibration, instead of no value.
 
 ## Operating point of the static deck at ff_cold
 
-In the same run two ff_cold samples of the linearity bench stopped with "Transient op failed, timestep too small,
-trouble with node iref" on the operating point after an alterparam and reset, once in the trial sequence and once
-on a ramp. gmin, source-stepping and noopiter settings did not help when the failing run was repeated on its own.
-A 1 Tohm shunt on every node (`.options rshunt=1e12` in the static deck, about 1 pA a node) lets both samples
-converge, and they then gave 0.29 and 0.30 LSB.
+In the whole run of commit b9f4bec two ff_cold samples of the linearity bench stopped with "Transient op failed,
+timestep too small, trouble with node iref" on the operating point after an alterparam and reset. gmin,
+source-stepping and noopiter settings did not help when the failing run was repeated on its own, and a 1 Tohm shunt
+on every node (`.options rshunt=1e12`) helped one of them. In the run of commit 9c60102, with the shunt, four
+ff_cold samples and one tt sample still stopped the same way. The static deck's operating point never converges by
+plain Newton iteration from scratch here and always ends in gmin stepping, so it depends on where each attempt
+starts. The benches now set the deck's sources with alter instead of alterparam and reset, so the circuit is
+loaded once per sample, and a ramp whose operating point fails runs again after a reload, which starts the next
+operating point afresh. Dropping the reloads and the plain Newton iterations that always failed (noopiter) also
+shortens every ramp.
 
 ## Power bench on a time step without the input mirror's 1 ohm resistor
 
 Wiring pq_inmirror's bias port straight to its diode node, in place of the 1 ohm resistor between them, stopped
 the power bench at tt with "Timestep too small" at 4.13 us, at an inner node of the fine comparator F1 (whole run
-of commit b9f4bec, and again on its own). With the resistor back the bench runs and gives 0.732 mW. The resistor
-stays until the comparator's XS port changes the fine row, and the cause of the time-step failure is not found
-yet.
+of commit b9f4bec, and again on its own). Putting the resistor back let the power bench run, but in the next whole
+run (commit 9c60102) the static deck's operating point failed in more samples, and a 1 ohm branch among
+megohm-level nodes is a poor conditioning of the matrix anyway. The port is wired straight again, and the power
+bench runs with a 1 ns maximum step instead of 0.5 ns. It gives 0.732 mW, the same as before (`signoff sim` at tt).
+

@@ -201,10 +201,39 @@ test ramps-6 {a time-step failure runs the same window with a finer step} -body 
     list [llength $rows] [lrange $::ramps end-1 end]
 } -result {15 {{3 47.0 65.0 2n} {3 47.0 65.0 0.5n}}}
 
+test ramps-8 {a failed operating point reloads the circuit and widens the window} -body {
+    fake_ramps 0
+    set ::asked {}
+    proc pq_ngspice::ask {run commands} {
+        lappend ::asked $commands
+        return {}
+    }
+    proc pq_static::ramp {run code trim vdd low high step} {
+        lappend ::ramps [list $code $low $high $step]
+        if {$code == 2 && $low > 30.0} {
+            error "ngspice: Error: Transient op failed, timestep too small"
+        }
+        set rows {}
+        foreach {k node} [pq_static::nodes $code] {
+            lappend rows [list $k [expr {4.0 * $k + 1.0}] [expr {4.0 * $k - 1.0}]]
+        }
+        return $rows
+    }
+    set rows [pq_static::transitions run 13 1.2 {} [quiet]]
+    list [llength $rows] [lrange $::ramps 2 3] $::asked
+} -result {15 {{2 31.0 53.0 2n} {2 23.0 61.0 2n}} reset}
+
 test ramps-7 {a ramp that fails three times is an error, not a missing transition} -body {
     fake_ramps 90.0
     pq_static::transitions run 13 1.2 {} [quiet]
 } -returnCodes error -result {transition 15: outf3 crosses VDD/2 after the peak}
+
+test cause-1 {a failed ramp is reported in words, a bench message as it is} -body {
+    lmap message {{ngspice: Error: Transient op failed, timestep too small}
+        {ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.08486e-07}
+        {ngspice: Error: measure  tup15  when(WHEN) : out of interval}
+        {transition 15: outf3 crosses VDD/2 after the peak}} {pq_static::cause $message}
+} -result {{no operating point} {the transient stopped on its time step} {a trip point outside the window} {transition 15: outf3 crosses VDD/2 after the peak}}
 
 # ngspice output
 test value-1 {a printed value is found, a missing or non-numeric one is an error} -body {

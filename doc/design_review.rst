@@ -173,7 +173,8 @@ Both are taken into the plan. Most of these findings change the residue path and
        replaces its 133-conversion sweep by static thresholds from the same four ramps. The input
        mirror's copy row has a short deck of its own, so its eight samples skip the step sequence.
        The make target prints the CPU-minutes of the sign-off run.
-     - the CPU-minutes printed by ``.ci/run``.
+     - the CPU-minutes printed by ``.ci/run``: 173 in the whole run of commit 73ad4a0, 26 minutes on
+       8 cores.
    * - R17
      - serious
      - The comparator's loop-break source sits inside pq_cmp, which a drawn and extracted core

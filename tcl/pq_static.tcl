@@ -110,8 +110,8 @@ proc pq_static::cause {message} {
 # All 15 transitions at one trim code, four ramps. A ramp that misses a trip point runs again with a
 # window 8 uA wider on each side, a ramp whose operating point fails runs again after a reload with the
 # wider window, and a ramp that stops on its time step runs again with a finer step. Three failures in
-# a row are an error. The window that worked is kept for that DAC code, so
-# the next trim on the same sample starts from it.
+# a row are an error. The window that worked is kept for that DAC code, so the next trim on the same
+# sample starts from it.
 #
 # At DAC code 0 every DAC cell is steered to DUMP, so the first ramp does not depend on the trim. A
 # caller that measures several trims on one sample can pass that ramp's rows as 'first'.

@@ -22,31 +22,42 @@ subtraction lands on the fine thresholds, which keeps the codes monotonic across
 ## Results
 
 All figures are on the schematic, with junction areas and estimated wire loads, from the whole sign-off run
-`signoff run signoff/posquant.toml` of commit 3d55534 on a clean clone (`.ci/run`), except where a row names
-another run. No part of the design is drawn yet. Rows that are not met are listed in `signoff/pending`.
+`signoff run signoff/posquant.toml` of commit 73ad4a0 on a clean clone (`.ci/run`). No part of the design is drawn
+yet. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| ramp_typical (code faults) | 0 | 0 | | | | met |
+| ramp_typical (code faults) | 0 | 0 |  |  |  | met |
 | ramp_corners (code faults) | 0 | 0 | 2 | 0 | 0 | not met |
-| dnl after calibration (LSB, worst of 8 samples) | 0.5 | 0.40 (7 of 8 ran) | no value | 0.45 (6 of 8 ran) | 0.39 (1 of 8 ran) | not measured in full |
-| inl after calibration (LSB) | 0.6 | 0.36 | no value | 0.51 | 0.37 | not measured in full |
-| dnl before trim, stretch (LSB) | 0.5 at tt | 0.49 | | | | printed |
-| codes_10msps (wrong codes) | 0 | no value | no value | no value | no value | bench did not run |
-| decision_time (ns) | 15 | | 9.11 | 10.46 | | met |
-| residue_settling (ns) | 10 | | 13.11 | 13.78 | | not met |
+| dnl after calibration (LSB, worst of 8 samples) | 0.5 | 0.398 | 1.588 | 0.499 | 0.615 | not met |
+| inl after calibration (LSB, worst of 8 samples) | 0.6 | 0.348 | 1.758 | 0.518 | 0.565 | not met |
+| dnl before trim, stretch (LSB, worst of 8 samples) | 0.5 at tt | 0.467 | 1.690 | 0.715 | 0.821 | printed, met at tt |
+| codes_10msps (wrong codes, 20 MHz clock) | 0 | 0 | 12 | 3 | 0 | not met |
+| codes_20msps, stretch (wrong codes, 40 MHz clock) | 0 | 77 |  |  |  | printed, not met |
+| decision_time (ns) | 15 |  | 9.11 | 10.46 |  | met |
+| residue_settling (ns) | 10 |  | 13.1 | 13.8 |  | not met |
 | calibration_cycles | 32 | 12 | 12 | 12 | 12 | met |
-| calibration_gain_error (LSB) | 0.25 | 0.018 | 0.79 | 0.34 | 0.48 | not met |
-| power (mW, mid-scale, 10 MS/s) | 1.0 | 0.732 | | | | met |
+| calibration_gain_error (LSB) | 0.25 | 0.018 | 0.790 | 0.344 | 0.482 | not met |
+| power (mW, mid-scale, 10 MS/s) | 1.0 | 0.732 |  |  |  | met |
 | cc2_phase_margin (deg) | 45 | 67.4 | 63.7 | 47.1 | 68.7 | met |
-| inmirror_settling, own row (ns) | 35 | | 72.4 | 50.5 | | not met |
-| inmirror_copy, own row (uA, worst of 8 samples) | 0.75 | 0.63 | | | | met |
+| inmirror_settling, own row (ns) | 35 |  | 72.4 | 50.5 |  | not met |
+| inmirror_copy, own row (uA, worst of 8 samples) | 0.75 | 0.63 |  |  |  | met |
 
-The model, logic, flow and layout-rule rows have no bench yet. In that run the linearity bench stopped on a
-time step in one tt sample and could not find the fine row's third threshold inside its window at ss_hot, and the
-steps bench ran its Icarus image three times in one ngspice process, which d_cosim does not allow. Both benches
-have been reworked since (a wider window with one retry, and one analysis with a pause), and their figures come
-from the next whole run.
+The model, logic, flow and layout-rule rows have no bench yet. Three faults account for most of the misses. At ss_hot
+the residue node sits low and the residue copy runs up to 4.8 uA below the coarse copies at high input, so the
+fine transitions at DAC codes 2 and 3 move up by several uA (codes 11 and 15 go missing) and calibration sets
+the DAC low. After a 70 uA conversion the input mirror's tail makes an input 2 uA below the 16 uA transition read
+code 4 at both slow corners. The residue node settles in 13.8 ns against 10 ns. The regulated residue node of
+the revised plan addresses the first and the third. Apart from those, the worst ff_cold mismatch sample has
+0.62 LSB of DNL at the 3/4 coarse boundary, and no sigma table per block has been made yet to say which block
+sets it.
+
+The steps bench judges each conversion at speed against static thresholds that it measures itself, with the DAC
+forced and slow ramps, at the trim that the converter's own calibration finds. Its cases sit 2 uA either side of
+every static threshold, after a 70 uA and after a 0 uA conversion, and the full-scale steps 64 to 14, 0 to 18,
+0 to 50 and 70 to 46 uA follow. The linearity and steps benches print the difference between the up and down
+trip points of a 0.064 uA/ns ramp as `updown_spread` (about 4.4 uA at tt). It is mostly the input mirror's lag,
+which the mean of the two trip points cancels to first order, not comparator hysteresis.
 
 ## Using it
 
@@ -57,8 +68,10 @@ Two commands on a fresh machine of this kind (the EDA tools and the IHP PDK inst
 | `make` | builds pq_ctrl for Icarus and converts a 0 to 66 uA staircase at tt after start-up calibration, printing one line per conversion |
 | `make test` | what CI runs: builds everything from source, runs the Tcl tests, runs `signoff run signoff/posquant.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make) and then runs `make test`. The whole
-run takes about 45 minutes on 8 cores, most of it in the steps and linearity benches, which is over the 30-minute aim.
+`.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make, rsync) and then runs `make test`, which
+prints the CPU time of the sign-off run. The run of commit 73ad4a0 took 173 CPU-minutes, 26 minutes on 8 cores,
+so a machine with 2 cores needs about 90 minutes. The steps bench (five runs of about 15 minutes) and the
+linearity bench (32 runs of about 2 minutes) take most of it.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every

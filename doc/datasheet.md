@@ -41,7 +41,8 @@ gates and needs that long to settle, and a search started earlier ends at a wron
 
 ## Performance
 
-From the whole sign-off run of commit 3d55534 on the schematic. The full table of rows is in the README.
+From the whole sign-off run of commit 73ad4a0 on the schematic. The full table of rows, with every corner, is in
+the README.
 
 | Parameter | Condition | Value |
 |---|---|---|
@@ -50,8 +51,11 @@ From the whole sign-off run of commit 3d55534 on the schematic. The full table o
 | Supply current | tt, 1.2 V, 34 uA input, after calibration | 594 uA (plus 16 uA IREF) |
 | Power | same, IREF included | 0.732 mW |
 | Ramp 0 to 66 uA, code faults | tt, ss_cold, ff_cold / ss_hot | 0 / 2 |
-| DNL after calibration | tt, 7 mismatch samples | 0.40 LSB worst |
-| INL after calibration | tt, 7 mismatch samples | 0.36 LSB worst |
+| Wrong codes at 10 MS/s, cases 2 uA beside each static threshold and full-scale steps | tt, ff_cold / ss_cold / ss_hot | 0 / 3 / 12 (limit 0, met at tt and ff_cold) |
+| Wrong codes at 20 MS/s (stretch) | tt | 77 (not met) |
+| DNL after calibration | tt, 8 mismatch samples | 0.40 LSB worst |
+| INL after calibration | tt, 8 mismatch samples | 0.35 LSB worst |
+| DNL after calibration | ss_hot / ss_cold / ff_cold, worst sample | 1.59 / 0.499 / 0.62 LSB (limit 0.5 LSB, not met at ss_hot and ff_cold) |
 | Comparator decision, 2 uA after worst overload | ss_hot / ss_cold | 9.11 / 10.46 ns |
 | Residue settling to 1 uA | ss_hot / ss_cold | 13.1 / 13.8 ns (limit 10 ns, not met) |
 | Calibration | every corner | 12 conversions |
@@ -66,7 +70,7 @@ start-up calibration.
 ![transfer curve](plots/ramp_tt.png)
 
 The DNL and INL below come from the linearity bench at tt, mismatch sample 1 of that run, at the trim code that the start-up
-sequence finds, with thresholds taken as the mean of slow up and down ramps.
+sequence finds, with thresholds taken as the mean of the trip points of one slow up-and-down ramp per DAC code.
 
 ![DNL and INL](plots/dnl_tt.png)
 

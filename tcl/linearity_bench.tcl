@@ -37,12 +37,7 @@ proc report {run label trim} {
         set ::first [lrange $rows 0 3]
     }
     set file [file join $::dir transitions_$label.txt]
-    set out [open $file w]
-    puts $out "# k up_ua down_ua, trim $trim"
-    foreach row $rows {
-        puts $out [join $row " "]
-    }
-    close $out
+    pq_static::save $file $trim $rows
     return [pq_linearity::analyse [pq_linearity::read_file $file]]
 }
 

@@ -5,7 +5,7 @@ package require pq_ngspice 1.0
 package provide pq_static 1.0
 
 namespace eval pq_static {
-    namespace export window transitions
+    namespace export window nodes controls input transitions save
     # input slope of every ramp, uA/ns
     variable slope 0.064
     # extra window width (uA) that the last ramp at each DAC code needed
@@ -145,4 +145,14 @@ proc pq_static::transitions {run trim vdd {first {}} {report stdout}} {
         lappend rows {*}$result
     }
     return [lsort -integer -index 0 $rows]
+}
+
+# The rows as a transition list for pq_linearity::read_file, with the trim in its comment line
+proc pq_static::save {path trim rows} {
+    set out [open $path w]
+    puts $out "# k up_ua down_ua, trim $trim"
+    foreach row $rows {
+        puts $out [join $row " "]
+    }
+    close $out
 }

@@ -115,12 +115,7 @@ if {[catch {
 } message]} {
     fail "static run: $message"
 }
-set out [open [file join $dir transitions.txt] w]
-puts $out "# k up_ua down_ua, trim $trim"
-foreach row $rows {
-    puts $out [join $row " "]
-}
-close $out
+pq_static::save [file join $dir transitions.txt] $trim $rows
 set static [pq_linearity::analyse $rows -ideal_lsb 4.0]
 set thresholds [dict get $static thresholds]
 puts "static thresholds (uA): [join [lmap value $thresholds {format %.3f $value}] { }]"

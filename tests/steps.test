@@ -235,6 +235,20 @@ test cause-1 {a failed ramp is reported in words, a bench message as it is} -bod
         {transition 15: outf3 crosses VDD/2 after the peak}} {pq_static::cause $message}
 } -result {{no operating point} {the transient stopped on its time step} {a trip point outside the window} {transition 15: outf3 crosses VDD/2 after the peak}}
 
+test save-1 {saved rows read back as the same transition list} -setup {
+    source [file join $here .. tcl pq_linearity.tcl]
+    set path [makeFile {} saved_transitions.txt]
+} -body {
+    set rows {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend rows [list $k [expr {4.0 * $k + 1.0}] [expr {4.0 * $k - 1.0}]]
+    }
+    pq_static::save $path 13 [lreverse $rows]
+    list [expr {[pq_linearity::read_file $path] eq $rows}] [string match "# *trim 13" [lindex [split [viewFile $path] \n] 0]]
+} -cleanup {
+    removeFile saved_transitions.txt
+} -result {1 1}
+
 # ngspice output
 test value-1 {a printed value is found, a missing or non-numeric one is an error} -body {
     set lines {{f1 = 1.2e+00} {x = nan}}

@@ -316,3 +316,123 @@ against hand analysis and scratch decks. These findings came out of that work. N
        (11.9 against 12.75 ns), and the core's own row is judged on Magic's netlist.
      - tests/sim_netlist.test; core_decision_time on Magic's netlist.
 
+
+Review of revision 3
+--------------------
+
+The whole sign-off run of commit 429a0bf showed that neither form of the single residue node meets both
+its level and its settling (R14, R15, R30). Revision 3 forms the residue at each fine comparator's X node
+from its own input copy, DAC leg and reference, trims each leg on its own, and moves SOC to the edge that
+ends the fine phase, with the DAC legs following the live coarse row until the coarse edge. The change and
+the specification were reviewed by reading the landed netlists, logic, constraints and measured figures,
+and R36 came from the waveforms of that run. No requirement was eased. Revision 3 is not built yet, so
+every row here is open and its rows stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R32
+     - serious
+     - With one shared trim, a step inside a segment carries two full-scale input copies, two legs,
+       two fine comparators and two fine references. Code 13 (T14 - T13 at DAC code 3) has a step
+       sigma of about 0.52 uA, four sigma plus half the hysteresis about 0.53 LSB.
+     - A 5-bit trim for each leg, three searches side by side, leg k read through its own fine
+       comparator with every fine reference at 4 uA while calibrating. The coarse paths then set DNL
+       and INL. Open.
+     - dnl and inl with 8 samples at every corner; calibration_gain_error on the worst leg.
+   * - R33
+     - serious
+     - Six copies on one diode-connected gate line. Two more copies add about 0.4 pF, and the 52 to 0 uA
+       tail grows from 54 to about 68 ns at ss_hot. Less gate area raises the copy sigma, a
+       flipped-voltage-follower diode could not be biased, and a larger standing current costs about
+       180 uA.
+     - Smaller fine copies, a driven gate line with its own review, and SOC at the end of the fine
+       phase (75 ns before the coarse row is registered). Open: the first driven form is in R40.
+     - inmirror_settling at ss_hot and ss_cold, ff_hot_low in the crossings record; stability row over
+       the input range; codes_10msps; power.
+   * - R34
+     - moderate
+     - Switching ICAL leaves every PMOS reference about 2.5 % high for over 400 ns, which in revision 3
+       puts T12 about 1.2 uA high for four conversions while only one is dropped.
+     - ICAL stays on and is steered, as landed. The units that RF2 and RF3 give up while calibrating
+       are steered the same way. Open for RF2 and RF3.
+     - steps bench cases in the first conversions after CALSEL falls; power.
+   * - R35
+     - moderate
+     - The worst fine decision is not timed. At 62 uA in, F3's X node nets -50 uA before the fine phase,
+       and the leg's 48 uA step at the fine edge kicks it towards the wrong state before it settles at
+       -2 uA, about 20 ns in all.
+     - The comparator bench adds the fine comparator from -50 to -2 uA through the real DAC step and a
+       -66 uA hold before a +2 uA decision, at both slow corners. Open.
+     - decision_time.
+   * - R36
+     - serious
+     - On 429a0bf at tt, a constant 45.5 uA read 10 in every conversion and 57.45 uA read 13 in the first
+       four. The DAC's 32 or 48 uA step at the fine edge makes the residue copies undershoot by about
+       1.5 uA, and the fine X node still moves about 6 mV/ns at the sampling edge. This is the cause of
+       R19's at-speed shift.
+     - The DAC legs follow the live coarse row from the SOC edge and are held at the coarse edge, so the
+       residue steps at the fine edge only after a late coarse change, where it is at least 4 uA from
+       every fine threshold. Open.
+     - residue_settling with its largest undershoot; constant inputs 1.5 uA inside the code above each
+       fine transition of the upper segments in the steps bench; codes_10msps.
+   * - R37
+     - serious
+     - The live path from out_coarse to dac_b3 and dac_b2 fails the flow's setup check by about 20 ns
+       under the present constraints, and a plain 1 ns max delay reads about -44.5 ns.
+     - A combinational budget of its own in flow/pq_ctrl.sdc (21 ns in, 1 ns inside, 24 ns out), with
+       the reason beside it, and the flow rerun at both Liberty corners. Open.
+     - flow_setup_slack, flow_hold_slack, flow_violations.
+   * - R38
+     - moderate
+     - With D at the next SOC edge, benches that read D 90 to 95 ns after their own SOC read each code
+       one conversion late, and the ramp rows would still pass within their one-code tolerance.
+     - Every converter bench reads D a few ns after the next SOC edge and finds its first SOC from the
+       falling edge. The datasheet says that D is taken at SOC's falling edge. Open.
+     - codes_10msps, ramp_typical, ramp_corners.
+   * - R39
+     - serious
+     - With the legs following the live coarse row, a coarse flip steps every fine X node by 16 uA, and
+       the kick can reach the coarse copies and references through VNC, the bank's IREF line and the
+       supply. A kick over the comparator's hysteresis makes the coarse row chatter.
+     - Separate cascode biases for coarse and fine copies or a decoupled VNC, and the DAC's reference on
+       its own filtered branch off IREF. Every DAC step's effect on a coarse copy or reference stays
+       under the hysteresis at the slow corners. Open.
+     - a converter case 0.2 uA either side of each coarse threshold at both slow corners, counting the
+       transitions of OUTC1..3 in the acquire and coarse phases; the coarse references and copies read
+       across a DAC step.
+
+Driven gate line of the input mirror
+------------------------------------
+
+The first driven form of R33 was built on the input mirror's block decks (the inmirror bench's fixture with
+the revision-2 loads, every corner and ff_hot_low) and measured outside the sign-off. It was not merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R40
+     - serious
+     - A common-gate device holds the input node at the Y level and carries 24 uA into it, 16 uA of
+       which a sink returns. Its drain current reaches the gate line through a PMOS and an NMOS mirror
+       (gain 2), and the copies' gates sit behind a 2 kohm resistor. It settles in 26.5 to 32.7 ns
+       with 67 to 85 degrees, but the sense current's DC value follows the driver's output conductances
+       as the gate line moves. The mirror's standing current came out 0.4 to 1.5 uA high at zero input
+       and 1.7 to 3.3 uA low at 72 uA over the corners, against 0.5 uA for the plain diode. The
+       calibration turns a common standing-current error into DNL at the coarse boundaries.
+     - Not taken. The next form senses the input node through gates only, so no DC current but the
+       input and the bank's 8 uA reaches the diode side. It is under review (D rows below once
+       reviewed). The plain diode stays.
+     - inmirror_settling, listed; doc/design_failures.md.

@@ -265,3 +265,30 @@ Icarus 13 compared the parameter names wrongly in a `case` on a string (an opera
 the parameter reader uses `==` in an if chain. It has no associative arrays keyed by string either, so repeated
 names are found through a bit per parameter. `$random` with its seed in an automatic task variable repeated one
 value and once crashed vvp, so the logic bench keeps the seed in a module variable.
+
+## Input mirror gate line driven through a common-gate sense
+
+A driven gate line was built on the input mirror's block decks (the inmirror bench's fixture, run outside the
+sign-off at tt, ss_hot, ss_cold, ff_cold and ff_hot_low). A common-gate NMOS held the input node at the Y level
+from a replica stack, carried 24 uA into it, and a sink returned 16 uA so that the bank's 8 uA stayed the
+standing bias. Its drain current reached the gate line through a PMOS mirror and an NMOS mirror with a gain of
+two, against a 48 uA pull-up, and the copies' gates sat behind a 2 kohm resistor while the diode side's gate
+stayed on the driver node.
+
+The first cut rang at about 25 MHz and needed 76 ns at ss_hot. The sense device had 27 mV across it, because its
+drain sat one PMOS diode below VDD, and widening the PMOS pair fixed that. The bank's local 8 uA followed a
+20 mV kick of the bank's PMOS master gate for about 100 ns after a full-scale step, so the local bias was filtered
+(150 kohm and a MOS capacitor). The series resistor in front of the copies raised the phase margin from 44 to at
+least 67 degrees at every corner and input current, and the worst step then settled in 26.5 ns at tt, 30.1 ns at
+ss_hot, 32.7 ns at ss_cold and 27.2 ns at ff_hot_low, against 54.1 and 38.2 ns for the plain diode at the slow
+corners.
+
+It was not taken. The sense current flows into the input node, and its DC value is set by the driver's output
+conductances, which change as the gate line moves from 0.3 to 0.8 V. The mirror's standing current came out
+0.4 to 1.5 uA above the bank's 8 uA at zero input and 1.7 to 3.3 uA below it at 72 uA over the corners, with
+cascoded pull-downs still 0.6 uA across the range and 2 to 2.5 uA off at the corners. The plain diode stays
+within 0.5 uA. Every reference cancels exactly the bank's 8 uA, and the calibration absorbs a common error in
+the fine paths but not in the coarse ones, so the error reappears as DNL at the coarse boundaries. A return sink
+copied from the sense current would have to match it to about 0.05 uA with devices small enough for the loop,
+which they are not. The supply also rose by 105 uA. The next form senses the input node through gates only and
+is under review (doc/design_review.rst, R40).

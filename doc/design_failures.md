@@ -285,8 +285,9 @@ corners.
 
 It was not taken. The sense current flows into the input node, and its DC value is set by the driver's output
 conductances, which change as the gate line moves from 0.3 to 0.8 V. The mirror's standing current came out
-0.4 to 1.5 uA above the bank's 8 uA at zero input and 1.7 to 3.3 uA below it at 72 uA over the corners, with
-cascoded pull-downs still 0.6 uA across the range and 2 to 2.5 uA off at the corners. The plain diode stays
+0.4 to 1.5 uA above the bank's 8 uA at zero input and 1.7 to 3.3 uA below it at 72 uA over the corners. With
+cascoded pull-downs and longer pull-ups the spread over the input range fell to 0.6 uA at tt, but the error stayed
+1.5 to 2.1 uA at tt and 2.5 to 4.5 uA at ss_hot. The plain diode stays
 within 0.5 uA. Every reference cancels exactly the bank's 8 uA, and the calibration absorbs a common error in
 the fine paths but not in the coarse ones, so the error reappears as DNL at the coarse boundaries. A return sink
 copied from the sense current would have to match it to about 0.05 uA with devices small enough for the loop,

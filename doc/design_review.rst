@@ -433,6 +433,76 @@ the revision-2 loads, every corner and ff_hot_low) and measured outside the sign
        and 1.7 to 3.3 uA low at 72 uA over the corners, against 0.5 uA for the plain diode. The
        calibration turns a common standing-current error into DNL at the coarse boundaries.
      - Not taken. The next form senses the input node through gates only, so no DC current but the
-       input and the bank's 8 uA reaches the diode side. It is under review (D rows below once
-       reviewed). The plain diode stays.
+       input and the bank's 8 uA reaches the diode side. Its review is D1 to D5 below. The plain
+       diode stays.
+     - inmirror_settling, listed; doc/design_failures.md.
+
+The next form was given with the specification to one fresh reviewer: the input node sensed only through
+gates by an NMOS differential pair against a Y replica, a symmetric output of 32 uA each way onto the
+diode side's gate, a series R-C from that gate to ground for the zero of the two-integrator loop, and the
+copies behind a 2 kohm resistor. The reviewer worked it by hand and with decks of its own (kit devices for
+the mirror, a behavioural amplifier as the best case and a transistor amplifier of its own sizing). The
+form keeps the standing current exact (0.0004 uA at zero input) and was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - serious
+     - The series R-C must swing with the gate line. At ss_hot the gate moves 0.33 V on 52 to 0 and
+       0 to 50 uA, which is 1.3 to 2.0 pC for 4 pF, or 42 to 62 ns of slewing at 32 uA. With the
+       best-case amplifier the copies settle in 101 ns after 0 to 50 uA and 108 to 130 ns after 64 to
+       14 uA.
+     - The zero belongs inside the amplifier, with a class-AB output of 150 uA or more. Not built.
+     - inmirror_settling at ss_hot, ss_cold and ff_hot_low.
+   * - D2
+     - serious
+     - The input node is a bare 0.7 pF integrator. After 52 to 0 uA it falls at 74 mV/ns to 0.05 V and
+       only the 8 uA standing current recharges it, so the gate line runs on and the copies drop to
+       about 0 uA, settling in 183 to 231 ns. After 0 to 50 uA it sits at 1.02 V for about 40 ns and the
+       copy overshoots to 73 uA.
+     - None in this form.
+     - steps 52 to 0 and 0 to 50 uA with the input node and the gate line plotted.
+   * - D3
+     - serious
+     - No R and C give 55 degrees with the crossover at 25 MHz or more, because the copies behind
+       2 kohm still load the gate below about 88 MHz. Best case 32 to 43 degrees, the transistor
+       amplifier 13 to 20 degrees.
+     - More tail current, or an input node that is not an integrator.
+     - double injection at 0, 18, 50 and 70 uA at every corner.
+   * - D4
+     - moderate
+     - With ICAL selected the detector's 0.5 pF leaves the input node (about 0.2 pF), the crossover moves
+       to 62 to 232 MHz and the margin falls to 21 to 36 degrees, while calibration runs in this state.
+     - The loop must be stable in both selector states.
+     - double injection with ICAL selected.
+   * - D5
+     - minor
+     - Above 40 uA the triode bottom device leaves the stack about 5 to 8 uS of output conductance, so a
+       finite-gain amplifier lets the input node drift 17 mV over the range and the copies read up to
+       0.16 uA low at 88 uA.
+     - 60 dB of gain with the gate at 0.82 V on 1.08 V; pair and Y replica sized for 2 mV sigma.
+     - DC sweep of copy current against input with mismatch.
+   * - R41
+     - serious
+     - The reviewer's alternative was built on the block decks: the common-gate sense's drain fed by the
+       bank's 8 uA and driving only gates (a differential pair against the replica level, outputs of
+       32 uA each way onto the gate line), a series R-C at that drain for the zero, and the copies
+       behind 2 kohm. The standing current stays within 0.03 uA of the bank's at tt and ff_cold
+       (ideal bank sources in the deck), but the loop reached only 42 to 56 degrees at 10 to 25 MHz,
+       and after 0 to 50 uA the input node rose to 1.28 V for 30 ns, because the drain node moves only
+       as fast as 8 uA charges its compensation capacitor (about 3 mV/ns). Worst step 152 ns at
+       ss_hot and 137 ns at ss_cold, and 112 and 103 ns with slew-boost devices from the input node
+       to the gate line. At ss_hot the drain node sits 0.22 V below VDD and the bank's source there
+       sags, which left the standing current 0.4 to 1.3 uA low.
+     - Not taken. The plain diode stays. A driven gate line that is both exact and fast was not
+       found in three forms. The common-gate sense (R40) settles inside the row but is not exact,
+       and the two exact forms (D1 to D5, R41) integrate on a node that large steps rail. The next
+       step needs a new form of the input stage and its own review.
      - inmirror_settling, listed; doc/design_failures.md.

@@ -293,3 +293,19 @@ the fine paths but not in the coarse ones, so the error reappears as DNL at the 
 copied from the sense current would have to match it to about 0.05 uA with devices small enough for the loop,
 which they are not. The supply also rose by 105 uA. The next form senses the input node through gates only and
 is under review (doc/design_review.rst, R40).
+
+## Input mirror gate line driven from a bank-fed sense node
+
+Two exact forms followed the common-gate sense. The first, an amplifier that senses the input node through its
+gates and drives the gate line through a series R-C zero, was reviewed before it was built and failed on paper
+and in the reviewer's decks: the R-C must be recharged through the amplifier's 32 uA on every full-scale step
+(42 to 62 ns), and the bare input node rails on large steps (doc/design_review.rst, D1 to D5).
+
+The reviewer's alternative was built on the block decks: the common-gate sense carries exactly the bank's 8 uA,
+fed into its drain node, and that node drives only gates, so the mirror's standing current stayed within
+0.03 uA of 8 uA at tt and ff_cold. The drain node became the loop's second integrator, with a series R-C for the
+zero. It misses the settling row by three to four times (152 ns at ss_hot, 137 ns at ss_cold, 112 and 103 ns with
+slew-boost devices), because after a step up the input node rises to 1.28 V while the drain node, charged by
+8 uA into its compensation capacitor, moves only about 3 mV/ns. At ss_hot the drain node sat 0.22 V below VDD
+and the bank's source sagged, which left the standing current 0.4 to 1.3 uA low. The plain diode stays, and
+inmirror_settling stays listed with these three attempts.

@@ -84,7 +84,11 @@ cascode headroom. At ss_hot it runs 4.5 uA low at 60 uA in, which moves the uppe
 11 and 15. An amplifier-regulated residue node held RES within 8 mV and met the residue copy row at every corner,
 but it settled in 34 to 51 ns after the DAC step, against 13 to 15 ns for the diode, so it was not taken
 (doc/design_review.rst, R30). The input mirror's tail after a step down (54 ns at ss_hot) makes an input 2 uA below
-the 16 uA transition read code 4 after a 70 uA conversion at both slow corners.
+the 16 uA transition read code 4 after a 70 uA conversion at both slow corners. Three forms of a driven gate line
+for the input mirror were built or reviewed on its block decks. The one that settled in time (30 to 33 ns at the slow
+corners) let its sense current into the input node and moved the standing current by up to 3.3 uA, and the two that
+kept it exact took 100 ns or more after a large step, so the plain diode stays (doc/design_review.rst, R40, D1 to D5
+and R41).
 
 The mismatch of each block, from its own bench with 8 samples at tt, is in doc/sigma_table.md. The input mirror's
 coarse copies and the residue mirror's copies are over their budgets. The crossings of the specification's ranges

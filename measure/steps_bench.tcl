@@ -130,8 +130,11 @@ proc run_cases {name thresholds} {
     }
     append source ")"
 
+    # ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices (here the bridges and
+    # d_cosim). xtrtol keeps the analog default, which saves about a third of the run and gave the
+    # same codes, case by case, at tt and ss_hot.
     set run [pq_ngspice::start [converter_deck $name "steps, cases" $source] [file join $::dir $name.log]]
-    pq_ngspice::ask $run [list $::saved "tran 0.1n [format %.3fn $stop] 0 1n"]
+    pq_ngspice::ask $run [list $::saved "set xtrtol=7" "tran 0.1n [format %.3fn $stop] 0 1n"]
     set cal [calibration $run $stop]
     if {abs([dict get $cal release] - $::trst - 0.1) > 0.05} {
         error "reset released at [dict get $cal release] ns, not at $::trst ns as this bench assumes"

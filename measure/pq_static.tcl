@@ -5,9 +5,11 @@ package require pq_ngspice 1.0
 package provide pq_static 1.0
 
 namespace eval pq_static {
-    namespace export window nodes controls input search transitions save
+    namespace export window nodes controls input trim_steps search transitions save
     # input slope of every ramp, uA/ns
     variable slope 0.064
+    # length of one trial of the start-up search, ns
+    variable trial_ns 210.0
     # extra window width (uA) that the last ramp at each DAC code needed
     variable widened
     array set widened {}
@@ -107,21 +109,80 @@ proc pq_static::cause {message} {
     return $message
 }
 
-# Start-up search as pq_ctrl runs it: full code, CALSEL high, MSB first from mid code, two
-# conversions (200 ns) per trial, and F1 high keeps the bit. Returns the trim code.
+# alter lines for the trim sources, held at mid code and stepped to each code of 'steps', a list of
+# {time_ns code} in time order. Every line carries the whole history, so that a paused run can be
+# given the next step and resumed.
+proc pq_static::trim_steps {steps vdd} {
+    set previous -1.0
+    foreach step $steps {
+        if {[llength $step] != 2} {
+            error "trim step \"$step\" is not a time and a code"
+        }
+        lassign $step at code
+        if {![string is double -strict $at] || [string match -nocase *nan* $at]
+                || [string match -nocase *inf* $at] || $at <= $previous + 0.2} {
+            error "trim step at \"$at\" ns does not follow the one before"
+        }
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "trim code \"$code\" is not a code from 0 to 31"
+        }
+        set previous $at
+    }
+    set changes {}
+    foreach bit {4 3 2 1 0} {
+        set before [level [expr {(16 >> $bit) & 1}] $vdd]
+        set points [list 0 $before]
+        foreach step $steps {
+            lassign $step at code
+            set after [level [expr {($code >> $bit) & 1}] $vdd]
+            lappend points [format %.1fn $at] $before [format %.1fn [expr {$at + 0.2}]] $after
+            set before $after
+        }
+        lappend changes "alter @vt$bit\[pwl\] = \[ [join $points { }] \]"
+    }
+    return $changes
+}
+
+# Start-up search as pq_ctrl runs it: full code, CALSEL high, MSB first from mid code, and F1 high
+# keeps the bit. The five trials follow each other in one transient, as they do in the converter.
+# Each takes 210 ns, the trim steps 10 ns into it and F1 is read two conversions (200 ns) later.
+# The run stops at each read, and the next step is added to the trim sources before it resumes.
+# Returns the trim code.
 proc pq_static::search {run vdd {report stdout}} {
+    variable trial_ns
     set code 0
-    set previous 16
+    set steps {{10.0 16}}
+    set last [expr {5 * $trial_ns}]
+    set commands [lrange [controls 3 1 16 16 $vdd] 0 2]
+    lappend commands [input 0 0 100]
+    set index 0
     foreach bit {16 8 4 2 1} {
         set trial [expr {$code | $bit}]
-        set commands [controls 3 1 $previous $trial $vdd]
-        lappend commands [input 0 0 100] "tran 1n 210n" "meas tran f1 find v(outf1) at=210n"
+        set start [expr {$index * $trial_ns}]
+        set read [expr {$start + $trial_ns}]
+        if {$index > 0} {
+            lappend steps [list [expr {$start + 10.0}] $trial]
+        }
+        lappend commands {*}[trim_steps $steps $vdd]
+
+        # the run goes 2 ns past the last read, so that the read lies inside it
+        if {$index == 0} {
+            lappend commands "stop when time > [format %.4e [expr {$read * 1e-9}]]" \
+                "tran 1n [format %.1fn [expr {$last + 2.0}]]"
+        } elseif {$read < $last} {
+            lappend commands "delete all" "stop when time > [format %.4e [expr {$read * 1e-9}]]" resume
+        } else {
+            lappend commands "delete all" resume
+        }
+        lappend commands "meas tran f1 find v(outf1) at=[format %.1fn $read]"
+
         set f1 [pq_ngspice::value [pq_ngspice::ask $run $commands] f1]
         if {$f1 > $vdd / 2.0} {
             set code $trial
         }
         puts $report "trial $trial f1 $f1"
-        set previous $trial
+        set commands {}
+        incr index
     }
     return $code
 }

@@ -1,4 +1,4 @@
-# tcltest cases for pq_steps (case list, static codes, wrong-code count) and pq_static's ramp windows
+# tcltest cases for pq_steps (case list, static codes, wrong-code count), pq_static's ramp windows and start-up search
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -235,6 +235,71 @@ test cause-1 {a failed ramp is reported in words, a bench message as it is} -bod
         {ngspice: Error: measure  tup15  when(WHEN) : out of interval}
         {transition 15: outf3 crosses VDD/2 after the peak}} {pq_static::cause $message}
 } -result {{no operating point} {the transient stopped on its time step} {a trip point outside the window} {transition 15: outf3 crosses VDD/2 after the peak}}
+
+# start-up search, with the simulator replaced by F1 levels read from a list, one a trial
+proc fake_search {levels} {
+    set ::levels $levels
+    set ::asked {}
+    proc pq_ngspice::ask {run commands} {
+        lappend ::asked $commands
+        set level [lindex $::levels 0]
+        set ::levels [lrange $::levels 1 end]
+        if {$level eq ""} {
+            return {}
+        }
+        return [list "f1 = $level"]
+    }
+}
+
+test trim-1 {the trim sources hold mid code, then step bit by bit 10 ns into each trial} -body {
+    pq_static::trim_steps {{10.0 16} {220.0 8} {430.0 12}} 1.2
+} -result {{alter @vt4[pwl] = [ 0 1.2 10.0n 1.2 10.2n 1.2 220.0n 1.2 220.2n 0 430.0n 0 430.2n 0 ]} {alter @vt3[pwl] = [ 0 0 10.0n 0 10.2n 0 220.0n 0 220.2n 1.2 430.0n 1.2 430.2n 1.2 ]} {alter @vt2[pwl] = [ 0 0 10.0n 0 10.2n 0 220.0n 0 220.2n 0 430.0n 0 430.2n 1.2 ]} {alter @vt1[pwl] = [ 0 0 10.0n 0 10.2n 0 220.0n 0 220.2n 0 430.0n 0 430.2n 0 ]} {alter @vt0[pwl] = [ 0 0 10.0n 0 10.2n 0 220.0n 0 220.2n 0 430.0n 0 430.2n 0 ]}}
+
+test trim-2 {steps out of time order, a code past 31 and a garbled step are refused} -body {
+    lmap steps {{{220.0 8} {10.0 16}} {{10.0 32}} {{10.0 16} {nan 8}} {{10.0}}} {
+        catch {pq_static::trim_steps $steps 1.2} message
+        set message
+    }
+} -result {{trim step at "10.0" ns does not follow the one before} {trim code "32" is not a code from 0 to 31} {trim step at "nan" ns does not follow the one before} {trim step "10.0" is not a time and a code}}
+
+test search-1 {F1 low, high, high, low, low ends at 12 after trials 16, 8, 12, 14, 13} -body {
+    fake_search {0.0 1.2 1.2 0.0 0.0}
+    set channel [open /dev/null w]
+    set code [pq_static::search run 1.2 $channel]
+    close $channel
+    list $code [lmap commands $::asked {lindex [regexp -inline {@vt4\[pwl\] = \[([^]]*)\]} [join $commands \n]] 1}]
+} -result {12 {{ 0 1.2 10.0n 1.2 10.2n 1.2 } { 0 1.2 10.0n 1.2 10.2n 1.2 220.0n 1.2 220.2n 0 } { 0 1.2 10.0n 1.2 10.2n 1.2 220.0n 1.2 220.2n 0 430.0n 0 430.2n 0 } { 0 1.2 10.0n 1.2 10.2n 1.2 220.0n 1.2 220.2n 0 430.0n 0 430.2n 0 640.0n 0 640.2n 0 } { 0 1.2 10.0n 1.2 10.2n 1.2 220.0n 1.2 220.2n 0 430.0n 0 430.2n 0 640.0n 0 640.2n 0 850.0n 0 850.2n 0 }}}
+
+test search-2 {F1 high on every trial gives 31, low on every trial gives 0} -body {
+    set channel [open /dev/null w]
+    fake_search {1.2 1.2 1.2 1.2 1.2}
+    set high [pq_static::search run 1.2 $channel]
+    fake_search {0.0 0.0 0.0 0.0 0.0}
+    set low [pq_static::search run 1.2 $channel]
+    close $channel
+    list $high $low
+} -result {31 0}
+
+test search-3 {one transient: started once, stopped at each read, resumed to its end, reads at 210 ns steps} -body {
+    fake_search {0.0 1.2 1.2 0.0 0.0}
+    set channel [open /dev/null w]
+    pq_static::search run 1.08 $channel
+    close $channel
+    lmap commands $::asked {
+        list [lsearch -inline -glob $commands "tran *"] [lsearch -all -inline -regexp $commands {^(stop|resume|delete)}] \
+            [lindex $commands end]
+    }
+} -result {{{tran 1n 1052.0n} {{stop when time > 2.1000e-07}} {meas tran f1 find v(outf1) at=210.0n}} {{} {{delete all} {stop when time > 4.2000e-07} resume} {meas tran f1 find v(outf1) at=420.0n}} {{} {{delete all} {stop when time > 6.3000e-07} resume} {meas tran f1 find v(outf1) at=630.0n}} {{} {{delete all} {stop when time > 8.4000e-07} resume} {meas tran f1 find v(outf1) at=840.0n}} {{} {{delete all} resume} {meas tran f1 find v(outf1) at=1050.0n}}}
+
+test search-4 {a trial that prints no F1, or a garbled one, is an error} -body {
+    set channel [open /dev/null w]
+    fake_search {0.0 1.2 {}}
+    set missing [catch {pq_static::search run 1.2 $channel} first]
+    fake_search {0.0 nan}
+    set garbled [catch {pq_static::search run 1.2 $channel} second]
+    close $channel
+    list $missing $first $garbled $second
+} -result {1 {ngspice printed no value for f1} 1 {ngspice printed no value for f1}}
 
 test save-1 {saved rows read back as the same transition list} -setup {
     source [file join $here .. measure pq_linearity.tcl]

@@ -174,8 +174,11 @@ The records outside CI write into doc/ and name the commit they ran on.
 `.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make, rsync), checks that the EDA tools it
 calls are on the PATH (signoff, ngspice, Icarus, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD) and the flow's
 platform, and then runs `make test`, which prints the CPU time of the sign-off run. The clean-clone run of commit
-d993078 took 179.8 CPU-minutes, 32 minutes on 8 cores, so a machine with 2 cores needs about 90 minutes. The steps
-bench (five runs) and the linearity bench (32 runs of about 2 minutes) take most of it. The noise bench has no
+0a83ef0 took 152.6 CPU-minutes, 30 minutes on 8 cores, so a machine with 2 cores needs about 80 minutes, against
+179.8 CPU-minutes for d993078. The steps bench (five runs) and the linearity bench (32 runs of about 1.5 minutes)
+take most of it. The steps bench's cases run keeps the analog default trtol (ngspice lowers it to 1 when XSPICE
+devices are present), and the static deck runs the start-up search as one transient with the trials back to back,
+as the converter does; both gave the same codes, trims and transitions at tt and ss_hot. The noise bench has no
 row, so the sign-off run leaves it out, and its estimate comes from `signoff sim signoff/posquant.toml noise`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this

@@ -21,7 +21,8 @@ subtraction lands on the fine thresholds, which keeps the codes monotonic across
 
 ## Results
 
-The figures below come from the whole sign-off run of commit d993078 on a clean clone (`.ci/run`). The converter
+The figures below come from the whole sign-off run of commit d993078 on a clean clone (`.ci/run`), and the run of commit
+0a83ef0 gave the same figure for every row. The converter
 benches (ramp, steps, linearity, calibration, power, residue and rescopy) simulate the schematic blocks with junction
 areas and estimated wire loads, and the drawn subtraction core (coarse comparators and residue DAC) from its layout:
 Magic's extraction with parallel fingers merged and couplings under 0.5 fF grounded (layout/sim_netlist.tcl). The

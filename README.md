@@ -179,7 +179,8 @@ platform, and then runs `make test`, which prints the CPU time of the sign-off r
 179.8 CPU-minutes for d993078. The steps bench (five runs) and the linearity bench (32 runs of about 1.5 minutes)
 take most of it. The steps bench's cases run keeps the analog default trtol (ngspice lowers it to 1 when XSPICE
 devices are present), and the static deck runs the start-up search as one transient with the trials back to back,
-as the converter does; both gave the same codes, trims and transitions at tt and ss_hot. The noise bench has no
+as the converter does. Both gave the same trims, transitions and 10 MS/s codes at tt and ss_hot. At 40 MHz one
+conversion that was already wrong reads another wrong code (the count stays 66), and xtrtol=3 kept it as before. The noise bench has no
 row, so the sign-off run leaves it out, and its estimate comes from `signoff sim signoff/posquant.toml noise`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this

@@ -133,7 +133,7 @@ proc run_cases {name thresholds} {
     # ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices (here the bridges and
     # d_cosim). xtrtol keeps the analog default, which saves about a quarter of the run and gave the
     # same codes, case by case, at 20 MHz at tt and ss_hot. At 40 MHz one conversion that was
-    # already wrong reads another wrong code. 'delete all' in pq_static::search also drops saves.
+    # already wrong reads another wrong code.
     set run [pq_ngspice::start [converter_deck $name "steps, cases" $source] [file join $::dir $name.log]]
     pq_ngspice::ask $run [list $::saved "set xtrtol=7" "tran 0.1n [format %.3fn $stop] 0 1n"]
     set cal [calibration $run $stop]

@@ -1,60 +1,79 @@
-pq_cmp decision time, sense, hysteresis, static current and X level
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+pq_cmp decision time after overload on the converter's X nodes, trip points, hysteresis and static current
+.include ../analog/pq_analog.sp
+.param tdn1=16u tdn2=32u tdn3=48u tup1=16u tup2=32u tup3=48u tfine=4u
 
-* X sources
-* Each X is fed by a current source with 2 Mohm and 100 fF beside it, about what a cascode
-* mirror output has. The 2 Mohm returns to 0.5 V so that the programmed current is the net
-* current into X to within 50 nA over the X range of the corners. The 5 fF on each X is the
-* wire that the comparator cell no longer holds.
-VXREF xref 0 0.5
+* Every comparator sits on its own X node in the converter's analog blocks, so each X carries the
+* reference, the copy and the wire that the converter gives it, with their headroom. The input is
+* held at zero and the DAC on DUMP. Bench sources on the X nodes stand for the rest of the input.
+* A coarse sink of 64 or 70 uA is what that input leaves on XCk, and it steps in 1 ns to 2 uA past
+* the trip point that a slow ramp in the same direction finds. The fine source on XF1 carries the
+* +66 uA overload of the acquire phase and steps to 2 uA past F1's falling trip point. The
+* comparators take turns, so one step at a time reaches the shared bias lines.
 
-* supplies, one per comparator so that the static current is its own
-VDDF vddf 0 {vdd}
-VDDU vddu 0 {vdd}
-VDDD vddd 0 {vdd}
+VDD vdd 0 {vdd}
+Vaux aux 0 {vdd}
+
+* reference and detector
+Iref aux iref 16u
+Rref iref 0 20meg
+Cref iref 0 0.5p
+Iin aux iin 0
+Rin iin 0 20meg
+Cin iin 0 0.5p
+
+* controls through the cells that the logic drives: CALSEL low, DAC on DUMP, trim 16
+Vlo lo 0 0
+Vt4 t4in 0 {vdd}
+Xb3 b3 lo vdd 0 sg13g2_buf_1
+Xb3b b3b lo vdd 0 sg13g2_inv_1
+Xb2 b2 lo vdd 0 sg13g2_buf_1
+Xb2b b2b lo vdd 0 sg13g2_inv_1
+Xcal calsel lo vdd 0 sg13g2_buf_1
+Xcalb calselb lo vdd 0 sg13g2_inv_1
+Xt4 t4 t4in vdd 0 sg13g2_buf_1
+Xt3 t3 lo vdd 0 sg13g2_buf_1
+Xt2 t2 lo vdd 0 sg13g2_buf_1
+Xt1 t1 lo vdd 0 sg13g2_buf_1
+Xt0 t0 lo vdd 0 sg13g2_buf_1
+
+XAN vdd 0 iin iref calsel calselb b3 b3b b2 b2b t4 t3 t2 t1 t0 outc1 outc2 outc3 outf1 outf2 outf3 pq_analog
+
+* receivers of pq_logic's inputs
+XR1 r1 outc1 vdd 0 sg13g2_buf_1
+XR2 r2 outc2 vdd 0 sg13g2_buf_1
+XR3 r3 outc3 vdd 0 sg13g2_buf_1
+XR4 r4 outf1 vdd 0 sg13g2_buf_1
+XR5 r5 outf2 vdd 0 sg13g2_buf_1
+XR6 r6 outf3 vdd 0 sg13g2_buf_1
+
+* X node sources
+* First run (sweep=1): slow ramps at 5 uA/us from 2.5 uA past each nominal trip point to 2.5 uA
+* short of it and back, all four nodes together. Second run: the cases, each coarse comparator in
+* a 700 ns window (from 64 uA, from 70 uA, from 0 uA), then F1.
+.param sweep=0
+Iramp1 xan.xc1 0 pwl(0 {sweep*18.5u} 200n {sweep*18.5u} 1.2u {sweep*13.5u} 1.3u {sweep*13.5u} 2.3u {sweep*18.5u})
+Icase1 xan.xc1 0 pwl(0 0 100n 0 101n {(1-sweep)*64u} 250n {(1-sweep)*64u} 251n {(1-sweep)*(tdn1-2u)}
++ 350n {(1-sweep)*(tdn1-2u)} 351n {(1-sweep)*70u} 500n {(1-sweep)*70u} 501n {(1-sweep)*(tdn1-2u)}
++ 600n {(1-sweep)*(tdn1-2u)} 601n 0 750n 0 751n {(1-sweep)*(tup1+2u)} 800n {(1-sweep)*(tup1+2u)} 801n 0)
+Iramp2 xan.xc2 0 pwl(0 {sweep*34.5u} 200n {sweep*34.5u} 1.2u {sweep*29.5u} 1.3u {sweep*29.5u} 2.3u {sweep*34.5u})
+Icase2 xan.xc2 0 pwl(0 0 800n 0 801n {(1-sweep)*64u} 950n {(1-sweep)*64u} 951n {(1-sweep)*(tdn2-2u)}
++ 1050n {(1-sweep)*(tdn2-2u)} 1051n {(1-sweep)*70u} 1200n {(1-sweep)*70u} 1201n {(1-sweep)*(tdn2-2u)}
++ 1300n {(1-sweep)*(tdn2-2u)} 1301n 0 1450n 0 1451n {(1-sweep)*(tup2+2u)} 1500n {(1-sweep)*(tup2+2u)} 1501n 0)
+Iramp3 xan.xc3 0 pwl(0 {sweep*50.5u} 200n {sweep*50.5u} 1.2u {sweep*45.5u} 1.3u {sweep*45.5u} 2.3u {sweep*50.5u})
+Icase3 xan.xc3 0 pwl(0 0 1500n 0 1501n {(1-sweep)*64u} 1650n {(1-sweep)*64u} 1651n {(1-sweep)*(tdn3-2u)}
++ 1750n {(1-sweep)*(tdn3-2u)} 1751n {(1-sweep)*70u} 1900n {(1-sweep)*70u} 1901n {(1-sweep)*(tdn3-2u)}
++ 2000n {(1-sweep)*(tdn3-2u)} 2001n 0 2150n 0 2151n {(1-sweep)*(tup3+2u)} 2200n {(1-sweep)*(tup3+2u)} 2201n 0)
+
+* F1 nets -4 uA with no source, so its trip lies near +4 uA of source
+Irampf 0 xan.xf1 pwl(0 {sweep*6.5u} 200n {sweep*6.5u} 1.2u {sweep*1.5u} 1.3u {sweep*1.5u} 2.3u {sweep*6.5u})
+Icasef 0 xan.xf1 pwl(0 0 2200n 0 2201n {(1-sweep)*70u} 2300n {(1-sweep)*70u} 2301n {(1-sweep)*(tfine-2u)}
++ 2400n {(1-sweep)*(tfine-2u)})
+
+* stand-alone comparator for its own threshold, hysteresis, sense and static current
+* Only the slow ramp runs here, so X's load does not matter. The source has 2 Mohm and 100 fF beside
+* it, returned to 0.5 V, so that the programmed current is the net current into X to within 50 nA.
 VDDR vddr 0 {vdd}
-VDDL vddl 0 {vdd}
-
-* fine row, +66 uA overload, then 2 uA the other way
-IBF vddf ibf 4u
-RBF ibf 0 50Meg
-CBF ibf 0 20f
-IXF xref xf PWL(0 66u 40n 66u 40.2n -2u 100n -2u)
-RXF xf xref 2Meg
-CXF xf 0 100f
-VMXF xf xfd 0
-CWF xfd 0 5f
-XF vddf 0 xfd xfd outf ibf pq_cmp
-XLF loadf outf vddl 0 sg13g2_inv_1
-CLF outf 0 10f
-
-* coarse row, -54 uA overload, then +2 uA
-IBU vddu ibu 4u
-RBU ibu 0 50Meg
-CBU ibu 0 20f
-IXU xref xu PWL(0 -54u 40n -54u 40.2n 2u 100n 2u)
-RXU xu xref 2Meg
-CXU xu 0 100f
-VMXU xu xud 0
-CWU xud 0 5f
-XU vddu 0 xud xud outu ibu pq_cmp
-XLU loadu outu vddl 0 sg13g2_inv_1
-CLU outu 0 10f
-
-* coarse row, +48 uA overload, then -2 uA
-IBD vddd ibd 4u
-RBD ibd 0 50Meg
-CBD ibd 0 20f
-IXD xref xd PWL(0 48u 40n 48u 40.2n -2u 100n -2u)
-RXD xd xref 2Meg
-CXD xd 0 100f
-VMXD xd xdd 0
-CWD xdd 0 5f
-XD vddd 0 xdd xdd outd ibd pq_cmp
-XLD loadd outd vddl 0 sg13g2_inv_1
-CLD outd 0 10f
-
-* slow ramp, -0.5 to +0.5 uA and back at 1.67 uA/us
+VXREF xref 0 0.5
 IBR vddr ibr 4u
 RBR ibr 0 50Meg
 CBR ibr 0 20f
@@ -64,32 +83,41 @@ CXR xr 0 100f
 VMXR xr xrd 0
 CWR xrd 0 5f
 XR vddr 0 xrd xrd outr ibr pq_cmp
-XLR loadr outr vddl 0 sg13g2_inv_1
+XLR loadr outr vddr 0 sg13g2_inv_1
 CLR outr 0 10f
 
 .control
 set num_threads=1
-save v(outf) v(outu) v(outd) v(outr) v(xrd) v(vddr) i(vmxr) i(vddr)
-tran 100p 1.45u
+save v(outc1) v(outc2) v(outc3) v(outf1) v(outr) v(xrd) i(vmxr) i(vddr) v(vdd)
 
-meas tran supply find v(vddr) at=1n
+* trip points from the slow ramps
+alterparam sweep=1
+reset
+tran 0.5n 2.4u 0 2n
+meas tran supply find v(vdd) at=10n
 let vh = supply/2
+meas tran t_dn1 when v(outc1)=vh rise=1 from=200n to=1.2u
+meas tran t_dn2 when v(outc2)=vh rise=1 from=200n to=1.2u
+meas tran t_dn3 when v(outc3)=vh rise=1 from=200n to=1.2u
+meas tran t_up1 when v(outc1)=vh fall=1 from=1.3u to=2.3u
+meas tran t_up2 when v(outc2)=vh fall=1 from=1.3u to=2.3u
+meas tran t_up3 when v(outc3)=vh fall=1 from=1.3u to=2.3u
+meas tran t_fine when v(outf1)=vh fall=1 from=200n to=1.2u
+meas tran t_fine_up when v(outf1)=vh rise=1 from=1.3u to=2.3u
+let trip_dn1 = 18.5u - 5*(t_dn1 - 200n)
+let trip_dn2 = 34.5u - 5*(t_dn2 - 200n)
+let trip_dn3 = 50.5u - 5*(t_dn3 - 200n)
+let trip_up1 = 13.5u + 5*(t_up1 - 1.3u)
+let trip_up2 = 29.5u + 5*(t_up2 - 1.3u)
+let trip_up3 = 45.5u + 5*(t_up3 - 1.3u)
+let trip_fine = 6.5u - 5*(t_fine - 200n)
+let trip_fine_up = 1.5u + 5*(t_fine_up - 1.3u)
 
-* decision from overload, timed from the start of each step
-meas tran out_fine when v(outf)=vh fall=1 from=40n
-meas tran out_up when v(outu)=vh rise=1 from=40n
-meas tran out_down when v(outd)=vh fall=1 from=40n
-let decide_fine_ns = (out_fine - 40n)*1e9
-let decide_coarse_up_ns = (out_up - 40n)*1e9
-let decide_coarse_down_ns = (out_down - 40n)*1e9
-let decide_ns = max(decide_fine_ns, max(decide_coarse_up_ns, decide_coarse_down_ns))
+* hysteresis on the converter's nodes
+let hysteresis_c2_ua = (trip_up2 - trip_dn2)*1e6
+let hysteresis_fine_ua = (trip_fine_up - trip_fine)*1e6
 
-* no second crossing after the decision
-meas tran late_fine max v(outf) from=60n to=100n
-meas tran late_up min v(outu) from=60n to=100n
-meas tran late_down max v(outd) from=60n to=100n
-
-* thresholds and sense from the slow ramp
+* threshold, hysteresis and sense of the stand-alone comparator
 meas tran trip_up find i(vmxr) when v(outr)=vh rise=1 from=100n
 meas tran trip_down find i(vmxr) when v(outr)=vh fall=1 from=800n
 meas tran out_negative find v(outr) at=90n
@@ -99,22 +127,28 @@ let threshold_ua = (trip_up + trip_down)/2*1e6
 let sense_positive = floor(out_positive/supply + 0.5)
 let sense_negative = floor(out_negative/supply + 0.5)
 
-* X at zero net current, on the way up and on the way down
+* its X at zero net current, and its static current with the bias, in both states
 meas tran x_volts find v(xrd) when i(vmxr)=0 rise=1 from=100n
 meas tran x_volts_down find v(xrd) when i(vmxr)=0 fall=1 from=800n
-
-* static current of one comparator, bias included, in both states
 meas tran idd_low avg i(vddr) from=50n to=90n
 meas tran idd_high avg i(vddr) from=720n to=790n
 let static_ua = max(-idd_low, -idd_high)*1e6
-
-echo "decide_fine_ns = $&decide_fine_ns"
-echo "decide_coarse_up_ns = $&decide_coarse_up_ns"
-echo "decide_coarse_down_ns = $&decide_coarse_down_ns"
-echo "decide_ns = $&decide_ns"
-echo "late_fine_max_v = $&late_fine"
-echo "late_coarse_up_min_v = $&late_up"
-echo "late_coarse_down_max_v = $&late_down"
+let trip_down_c1_ua = trip_dn1*1e6
+let trip_down_c2_ua = trip_dn2*1e6
+let trip_down_c3_ua = trip_dn3*1e6
+let trip_up_c1_ua = trip_up1*1e6
+let trip_up_c2_ua = trip_up2*1e6
+let trip_up_c3_ua = trip_up3*1e6
+let trip_fine_ua = trip_fine*1e6
+echo "trip_down_c1_ua = $&trip_down_c1_ua"
+echo "trip_down_c2_ua = $&trip_down_c2_ua"
+echo "trip_down_c3_ua = $&trip_down_c3_ua"
+echo "trip_up_c1_ua = $&trip_up_c1_ua"
+echo "trip_up_c2_ua = $&trip_up_c2_ua"
+echo "trip_up_c3_ua = $&trip_up_c3_ua"
+echo "trip_fine_ua = $&trip_fine_ua"
+echo "hysteresis_c2_ua = $&hysteresis_c2_ua"
+echo "hysteresis_fine_ua = $&hysteresis_fine_ua"
 echo "sense_positive = $&sense_positive"
 echo "sense_negative = $&sense_negative"
 echo "hysteresis_ua = $&hysteresis_ua"
@@ -122,5 +156,57 @@ echo "threshold_ua = $&threshold_ua"
 echo "x_volts = $&x_volts"
 echo "x_volts_down = $&x_volts_down"
 echo "static_ua = $&static_ua"
+set sweep_plot = $curplot
+
+* the cases, 2 uA past each trip point
+alterparam sweep=0
+alterparam tdn1=$&trip_dn1
+alterparam tdn2=$&trip_dn2
+alterparam tdn3=$&trip_dn3
+alterparam tup1=$&trip_up1
+alterparam tup2=$&trip_up2
+alterparam tup3=$&trip_up3
+alterparam tfine=$&trip_fine
+reset
+tran 0.05n 2.4u 0 0.1n
+let vh = {$sweep_plot}.vh
+
+* from the middle of each 1 ns step to OUT at VDD/2
+meas tran a1 when v(outc1)=vh rise=1 from=250n to=350n
+meas tran b1 when v(outc1)=vh rise=1 from=500n to=600n
+meas tran c1 when v(outc1)=vh fall=1 from=750n to=800n
+meas tran a2 when v(outc2)=vh rise=1 from=950n to=1050n
+meas tran b2 when v(outc2)=vh rise=1 from=1200n to=1300n
+meas tran c2 when v(outc2)=vh fall=1 from=1450n to=1500n
+meas tran a3 when v(outc3)=vh rise=1 from=1650n to=1750n
+meas tran b3 when v(outc3)=vh rise=1 from=1900n to=2000n
+meas tran c3 when v(outc3)=vh fall=1 from=2150n to=2200n
+meas tran f1 when v(outf1)=vh fall=1 from=2300n to=2400n
+meas tran late_fine max v(outf1) from=2350n to=2400n
+let from64_c1_ns = (a1 - 250.5n)*1e9
+let from70_c1_ns = (b1 - 500.5n)*1e9
+let from0_c1_ns = (c1 - 750.5n)*1e9
+let from64_c2_ns = (a2 - 950.5n)*1e9
+let from70_c2_ns = (b2 - 1200.5n)*1e9
+let from0_c2_ns = (c2 - 1450.5n)*1e9
+let from64_c3_ns = (a3 - 1650.5n)*1e9
+let from70_c3_ns = (b3 - 1900.5n)*1e9
+let from0_c3_ns = (c3 - 2150.5n)*1e9
+let decide_fine_ns = (f1 - 2300.5n)*1e9
+let coarse_decide_ns = max(max(max(from64_c1_ns, from70_c1_ns), max(from0_c1_ns, from64_c2_ns)), max(max(from70_c2_ns, from0_c2_ns), max(max(from64_c3_ns, from70_c3_ns), from0_c3_ns)))
+let decide_ns = max(coarse_decide_ns, decide_fine_ns)
+echo "from64_c1_ns = $&from64_c1_ns"
+echo "from70_c1_ns = $&from70_c1_ns"
+echo "from0_c1_ns = $&from0_c1_ns"
+echo "from64_c2_ns = $&from64_c2_ns"
+echo "from70_c2_ns = $&from70_c2_ns"
+echo "from0_c2_ns = $&from0_c2_ns"
+echo "from64_c3_ns = $&from64_c3_ns"
+echo "from70_c3_ns = $&from70_c3_ns"
+echo "from0_c3_ns = $&from0_c3_ns"
+echo "decide_fine_ns = $&decide_fine_ns"
+echo "late_fine_max_v = $&late_fine"
+echo "coarse_decide_ns = $&coarse_decide_ns"
+echo "decide_ns = $&decide_ns"
 .endc
 .end

@@ -506,3 +506,9 @@ form keeps the standing current exact (0.0004 uA at zero input) and was not buil
        and the two exact forms (D1 to D5, R41) integrate on a node that large steps rail. The next
        step needs a new form of the input stage and its own review.
      - inmirror_settling, listed; doc/design_failures.md.
+   * - R46
+     - serious
+     - Benches fed X from an ideal 100 fF source. On the converter's node coarse decisions took
+       19.6 to 21.2 ns at ss_hot.
+     - Pair degeneration, compensation and output pair resized. Benches on the real node.
+     - decision_time, core_decision_time, coarse_decision_loaded.

@@ -497,8 +497,8 @@ proc comparator {index x y strap_vss strap_vdd} {
     }
     row {
         {mos M2 nmos {w 2 l 0.5} XS {s2 dl s2}}
-        {mos MT2 nmos {w 2 l 7.4} IBIAS {s2 VSS}}
-        {mos MT1 nmos {w 2 l 7.4} IBIAS {VSS s1}}
+        {mos MT2 nmos {w 3 l 7.4} IBIAS {s2 VSS}}
+        {mos MT1 nmos {w 3 l 7.4} IBIAS {VSS s1}}
         {mos M1 nmos {w 2 l 0.5} IBIAS {s1 gp s1}}
     }
     row {
@@ -508,8 +508,8 @@ proc comparator {index x y strap_vss strap_vdd} {
         {mos MF2 nmos {w 0.5 l 0.13} a2 {VDD sf}}
         {mos MF1 nmos {w 0.5 l 0.13} a1 {sf IBIAS}}
         {tap VSS}
-        {mos MN12 nmos {w 1.5 l 0.2} gn {VSS z VSS}}
-        {mos MN10 nmos {w 1.5 l 0.2} gn {VSS X VSS}}
+        {mos MN12 nmos {w 1.5 l 0.2} gn {VSS z VSS z VSS}}
+        {mos MN10 nmos {w 1.5 l 0.2} gn {VSS X VSS X VSS}}
         {mos MSN nmos {w 2 l 0.3} IBIAS {X gp}}
         {mos MSU nmos {w 2 l 0.3} X {gp VDD gp VDD gp}}
         {mos MNS nmos {w 1.5 l 0.2} e {VSS gn VSS}}
@@ -532,16 +532,16 @@ proc comparator {index x y strap_vss strap_vdd} {
     } well
     set resistor_base [dict get $block cursor]
     row {
-        {res XRZ {w 0.5 l 17 nx 4} {X xc}}
-        {res XRB {w 0.5 l 25 nx 8} {gp gn}}
-        {res XRR {w 0.5 l 25 nx 8} {d e}}
-        {res XRD {w 0.5 l 25 nx 5} {s1 s2}}
+        {res XRZ {w 0.5 l 11 nx 1} {X xc}}
+        {res XRB {w 0.5 l 25 nx 4} {gp gn}}
+        {res XRR {w 0.5 l 25 nx 4} {d e}}
+        {res XRD {w 0.5 l 15.6 nx 1} {s1 s2}}
     }
 
     # compensation and battery caps beside the resistors
     set zone [expr {[dict get $block right] + 1.5}]
     cap XCB 6 gp gn $zone [expr {$resistor_base + 4.0}]
-    cap XCCP 4.5 xc gp $zone [expr {$resistor_base + 15.0}]
+    cap XCCP 9 xc gp $zone [expr {$resistor_base + 15.0}]
 
     set exits [dict create XC$index {above 2.0} OUTC$index {above 2.0} IBC$index {above 2.0} \
         VSS $strap_vss VDD $strap_vdd]

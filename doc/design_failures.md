@@ -92,6 +92,31 @@ decision from 14.8 to 10.5 ns (stability and comparator benches). At ff_cold the
 threshold and moved the threshold by -0.38 uA, so it was made longer and NMOS-heavy, and X at ss_hot was brought
 back from 0.606 V by a shorter Y diode and half the feedback current.
 
+## Coarse decision on the converter's X node
+
+On the X nodes of the converter the coarse comparators decided a 2 uA overdrive in 19.6 to 21.2 ns at ss_hot and
+17.8 to 19.4 ns at ss_cold (coarse_load bench on d0aedf3, extracted core), against 15 ns, while the comparator and
+core benches gave 8.3 and 12.8 ns. Those benches fed X from an ideal source with 100 fF beside it. The real node
+carries the bank's coarse reference (up to 14 self-cascode stacks) and the input mirror's cascode copy, about
+0.3 pF above 10 MHz, and the reference leaves saturation near 0.8 V at ss_hot. When a sourcing overload reversed,
+X rose to that edge and stalled 0.3 V above Y, the slew boost MSU stayed off, and the degenerated pair (370 kohm)
+turned GP round with under 2 uA. After a sinking overload X sat near 0.9 V, because MN10 could not take 48 uA with
+GN held 0.45 V below GP, and there the reference's long bottom devices run in triode and load X with their channel
+charge.
+
+Two other fixes were tried on a design deck with the real bank and mirror. A PMOS from X to GP, gated by GN,
+sped up the reversal (13 to 20 ns) but kept GP high after a sinking overload (28 to 47 ns the other way) and gave the
+loop a second operating point, so it was dropped. Lighter cascodes in the bank's coarse stacks cut their drain
+capacitance by a quarter but moved the coarse references by 1 to 3 %. The fix is in the comparator. The pair's
+degeneration is now 46 kohm with 5.4 uA tails, which gives GP 4 to 6 uA at the stall, and MN10 and its Z copy are
+twice as wide, so that a sinking overload no longer lifts X into the reference's triode region. The heavy node then
+needs more of the output pair: the class-AB standing current is doubled and the Miller capacitor is 120 fF. The
+first cut kept the zero resistor large (67 kohm) and the standing current as it was, and decided in 12 ns, but with
+the input decided (C1 at 64 uA) its loop kept only 30 degrees at ss_cold. Above the zero the loop gain levels out at
+Gm times RZ, and off balance the output pair's gain keeps that above 0 dB, so RZ is now 33 kohm, below 1/Gm of the
+pair. The comparator bench, now on the converter's nodes, and the core bench, now with the bank's reference stacks
+and the mirror's copy on each X node, give the figures in the datasheet.
+
 ## Wide single-finger PMOS devices in the kit's model
 
 The sg13_lv_pmos model loses current per um above about 16 um in one finger: at the same bias, 2.5 uA/um at

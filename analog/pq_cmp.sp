@@ -7,30 +7,28 @@
 * The IBIAS diode doubles as the Y reference. It is long so that it sits near its zero-TC density,
 * which keeps X between 0.45 and 0.59 V over the corners.
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=3.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA
-XMT1 s1 IBIAS VSS VSS sg13_lv_nmos w=3u l=7.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 5.4 uA
-XMT2 s2 IBIAS VSS VSS sg13_lv_nmos w=3u l=7.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 5.4 uA
+XMT1 s1 IBIAS VSS VSS sg13_lv_nmos w=2u l=7.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 uA
+XMT2 s2 IBIAS VSS VSS sg13_lv_nmos w=2u l=7.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 uA
 XMFT sf IBIAS VSS VSS sg13_lv_nmos w=0.15u l=15u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ about 0.15 uA
 
 * input pair
-* After an overload reverses, X stalls 0.2 to 0.3 V above Y where the coarse reference runs out of
-* headroom, and the pair alone turns GP round. The light degeneration gives it 4 to 6 uA there.
+* The resistor between the sources holds gm near 4 uS, which sets the follower crossover.
 XM1 gp IBIAS s1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
 XM2 dl XS s2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-XRD s1 s2 VSS rhigh w=0.5u l=15.6u $ about 46 kohm
+XRD s1 s2 VSS rhigh w=0.5u l=125u $ about 370 kohm
 XM4 dl dl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3 gp dl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * class-AB replica
-* The stack carries (VDD - Vsg - Vgs)/R, about 1.5 uA at tt, so the battery below holds exactly that
-* gate spread at any supply. With MN10 twice MNR, each output device carries 2 to 3 uA at balance,
-* which keeps the X pole above the crossover on the heavy coarse node.
+* The stack carries (VDD - Vsg - Vgs)/R, so the battery below holds exactly the gate spread that
+* puts about 1 uA through each output device at balance, at any supply.
 XMPR d d VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-XRR d e VSS rhigh w=0.5u l=100u $ about 300 kohm
+XRR d e VSS rhigh w=0.5u l=200u $ about 590 kohm
 XMNR e e VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2 as=0.8p ad=0.8p ps=5.56u pd=5.56u
 
 * floating battery, GP driven
 XMPS gp d VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-XRB gp gn VSS rhigh w=0.5u l=100u
+XRB gp gn VSS rhigh w=0.5u l=200u
 XCB gp gn cap_cmim w=6u l=6u $ 54 fF
 XMNS gn e VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2 as=0.8p ad=0.8p ps=5.56u pd=5.56u
 
@@ -43,9 +41,9 @@ XMCL gn vcl gp VDD sg13_lv_pmos w=4u l=0.25u ng=2 as=1.06p ad=1.06p ps=7.06u pd=
 
 * output pair and Z copies
 XMP9 X gp VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u $ 54 uA at ss
-XMN10 X gn VSS VSS sg13_lv_nmos w=6u l=0.2u ng=4 as=1.08p ad=1.02p ps=7.44u pd=7.36u $ wide, since GN stops 0.45 V below GP in a sinking overload
+XMN10 X gn VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2 as=0.8p ad=0.8p ps=5.56u pd=5.56u $ 66 uA at ss
 XMP11 z gp VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-XMN12 z gn VSS VSS sg13_lv_nmos w=6u l=0.2u ng=4 as=1.08p ad=1.02p ps=7.44u pd=7.36u
+XMN12 z gn VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2 as=0.8p ad=0.8p ps=5.56u pd=5.56u
 
 * slew boost
 * Both are off near balance. When X falls a threshold below Y, MSN pulls GP down from X, and when
@@ -54,10 +52,8 @@ XMSN gp IBIAS X VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMSU VDD X gp VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u
 
 * compensation
-* RZ stays below 1/Gm of the pair. Off balance the output pair's gm is large, and a larger RZ lets the
-* loop gain level out above 0 dB at the zero, which left 23 to 30 degrees with the input decided.
-XCCP xc gp cap_cmim w=9u l=9u $ 120 fF
-XRZ X xc VSS rhigh w=0.5u l=11u $ about 33 kohm
+XCCP xc gp cap_cmim w=4.5u l=4.5u
+XRZ X xc VSS rhigh w=0.5u l=68u $ about 200 kohm, zero near the crossover
 
 * inverters
 * Z falls for current into X, so a third inverter gives OUT the right sense.

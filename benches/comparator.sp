@@ -1,4 +1,4 @@
-pq_cmp decision time after overload on the converter's X nodes, trip points, hysteresis and static current
+Comparator decision time after overload on the converter's X nodes, trip points, hysteresis and static current
 .include ../analog/pq_analog.sp
 .param tdn1=16u tdn2=32u tdn3=48u tup1=16u tup2=32u tup3=48u tfine=4u
 
@@ -69,7 +69,7 @@ Irampf 0 xan.xf1 pwl(0 {sweep*6.5u} 200n {sweep*6.5u} 1.2u {sweep*1.5u} 1.3u {sw
 Icasef 0 xan.xf1 pwl(0 0 2200n 0 2201n {(1-sweep)*70u} 2300n {(1-sweep)*70u} 2301n {(1-sweep)*(tfine-2u)}
 + 2400n {(1-sweep)*(tfine-2u)})
 
-* stand-alone comparator for its own threshold, hysteresis, sense and static current
+* stand-alone comparators, one of each row, for threshold, hysteresis, sense and static current
 * Only the slow ramp runs here, so X's load does not matter. The source has 2 Mohm and 100 fF beside
 * it, returned to 0.5 V, so that the programmed current is the net current into X to within 50 nA.
 VDDR vddr 0 {vdd}
@@ -85,10 +85,22 @@ CWR xrd 0 5f
 XR vddr 0 xrd xrd outr ibr pq_cmp
 XLR loadr outr vddr 0 sg13g2_inv_1
 CLR outr 0 10f
+VDDK vddk 0 {vdd}
+IBK vddk ibk 4u
+RBK ibk 0 50Meg
+CBK ibk 0 20f
+IXK xref xk PWL(0 -0.5u 100n -0.5u 700n 0.5u 800n 0.5u 1.4u -0.5u 1.45u -0.5u)
+RXK xk xref 2Meg
+CXK xk 0 100f
+VMXK xk xkd 0
+CWK xkd 0 5f
+XK vddk 0 xkd xkd outk ibk pq_coarse_cmp
+XLK loadk outk vddk 0 sg13g2_inv_1
+CLK outk 0 10f
 
 .control
 set num_threads=1
-save v(outc1) v(outc2) v(outc3) v(outf1) v(outr) v(xrd) i(vmxr) i(vddr) v(vdd)
+save v(outc1) v(outc2) v(outc3) v(outf1) v(outr) v(xrd) i(vmxr) i(vddr) v(outk) i(vmxk) i(vddk) v(vdd)
 
 * trip points from the slow ramps
 alterparam sweep=1
@@ -133,6 +145,15 @@ meas tran x_volts_down find v(xrd) when i(vmxr)=0 fall=1 from=800n
 meas tran idd_low avg i(vddr) from=50n to=90n
 meas tran idd_high avg i(vddr) from=720n to=790n
 let static_ua = max(-idd_low, -idd_high)*1e6
+
+* the same for the coarse row's comparator
+meas tran coarse_trip_up find i(vmxk) when v(outk)=vh rise=1 from=100n
+meas tran coarse_trip_down find i(vmxk) when v(outk)=vh fall=1 from=800n
+meas tran coarse_idd_low avg i(vddk) from=50n to=90n
+meas tran coarse_idd_high avg i(vddk) from=720n to=790n
+let coarse_hysteresis_ua = (coarse_trip_up - coarse_trip_down)*1e6
+let coarse_threshold_ua = (coarse_trip_up + coarse_trip_down)/2*1e6
+let coarse_static_ua = max(-coarse_idd_low, -coarse_idd_high)*1e6
 let trip_down_c1_ua = trip_dn1*1e6
 let trip_down_c2_ua = trip_dn2*1e6
 let trip_down_c3_ua = trip_dn3*1e6
@@ -156,6 +177,9 @@ echo "threshold_ua = $&threshold_ua"
 echo "x_volts = $&x_volts"
 echo "x_volts_down = $&x_volts_down"
 echo "static_ua = $&static_ua"
+echo "coarse_hysteresis_ua = $&coarse_hysteresis_ua"
+echo "coarse_threshold_ua = $&coarse_threshold_ua"
+echo "coarse_static_ua = $&coarse_static_ua"
 set sweep_plot = $curplot
 
 * the cases, 2 uA past each trip point

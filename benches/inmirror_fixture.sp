@@ -12,13 +12,13 @@ VMBIN IBINB IBIN 0
 * coarse row, copies and references meet at the X nodes
 VA1 XC1 OC1 0
 VR1 RC1 XC1 0
-XCMP1 VDDB 0 XC1 XC1 OUTC1 IBC1 pq_cmp
+XCMP1 VDDB 0 XC1 XC1 OUTC1 IBC1 pq_coarse_cmp
 VA2 XC2 OC2 0
 VR2 RC2 XC2 0
-XCMP2 VDDB 0 XC2 XC2 OUTC2 IBC2 pq_cmp
+XCMP2 VDDB 0 XC2 XC2 OUTC2 IBC2 pq_coarse_cmp
 VA3 XC3 OC3 0
 VR3 RC3 XC3 0
-XCMP3 VDDB 0 XC3 XC3 OUTC3 IBC3 pq_cmp
+XCMP3 VDDB 0 XC3 XC3 OUTC3 IBC3 pq_coarse_cmp
 
 * residue node, the input copy, the DAC and the residue mirror
 VARES RES ORES 0

@@ -3,6 +3,9 @@
 * and reads positive in the direction of doc/interfaces.md. The model bench sets the PWL sources
 * below with alter, so the circuit is loaded once.
 .options noopiter rshunt=1e12
+* Gmin is stepped down by 3 instead of 10, because the coarse comparators' operating point at some
+* inputs (23.4 uA at code 1) is not found with the default step, and the op then stops the run.
+.options gminfactor=3
 
 VDD vdd 0 {vdd}
 Vaux aux 0 {vdd}

@@ -1,7 +1,7 @@
 Loop gain and phase margin of the feedback loops: the comparators' CC-II loops on the converter's X nodes and the residue mirror's gate line loop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* CC-II follower loops of pq_cmp on the converter's X nodes
+* CC-II follower loops of pq_coarse_cmp and pq_cmp on the converter's X nodes
 * The drawn core joins X and XS inside its cells, so the converter's analog netlist is built here
 * from its blocks, with schematic comparators in place of the core's coarse row. Each comparator
 * has a 0 V source (VLOOPC1 to VLOOPF3) between X and XS, the gate of its input device, for a
@@ -46,9 +46,9 @@ XDAC vdd 0 b3 b3b b2 b2b t4 t3 t2 t1 t0 idref residue dump pq_dac
 XRM vdd 0 residue residue xf1 xf2 xf3 ibres pq_resmirror
 
 * coarse row
-XCOARSE1 vdd 0 xc1 xsc1 coarse1 ibc1 pq_cmp
-XCOARSE2 vdd 0 xc2 xsc2 coarse2 ibc2 pq_cmp
-XCOARSE3 vdd 0 xc3 xsc3 coarse3 ibc3 pq_cmp
+XCOARSE1 vdd 0 xc1 xsc1 coarse1 ibc1 pq_coarse_cmp
+XCOARSE2 vdd 0 xc2 xsc2 coarse2 ibc2 pq_coarse_cmp
+XCOARSE3 vdd 0 xc3 xsc3 coarse3 ibc3 pq_coarse_cmp
 VLOOPC1 xsc1 xc1 DC 0 AC 0
 VLOOPC2 xsc2 xc2 DC 0 AC 0
 VLOOPC3 xsc3 xc3 DC 0 AC 0
@@ -204,9 +204,13 @@ foreach case c1_above c1_below c2_above c2_below c3_above c3_below f1_above f1_b
   let input = {$trip_plot}.iin_{$case}
   let input_ua = input*1e6
   set input_ua = "$&input_ua"
+
+  * Each case starts from a fresh circuit. Started from the previous case's solution, the operating
+  * point across a coarse threshold was not found at tt.
+  reset
   alter iin dc=$&input
   alter @vloop{$loop}[acmag]=1
-  ac dec 40 1 10g
+  ac dec 20 1k 10g
   alter @vloop{$loop}[acmag]=0
   let gain = -v(x{$loop})/v(xs{$loop})
   let gain_db = db(gain)
@@ -254,14 +258,14 @@ foreach current 0 4u 10u 20u 40u 78u
   * voltage injection
   alter @vloopr[acmag]=1
   alter @iinj[acmag]=0
-  ac dec 40 1 10g
+  ac dec 20 1 10g
   let tv = -v(res)/v(ress)
   set voltage_plot = $curplot
 
   * current injection, IX is the current from the junction into RESS
   alter @vloopr[acmag]=0
   alter @iinj[acmag]=1
-  ac dec 40 1 10g
+  ac dec 20 1 10g
   let ix = -i(vloopr)
   let ti = (1 - ix)/ix
   let tv = {$voltage_plot}.tv

@@ -510,5 +510,6 @@ form keeps the standing current exact (0.0004 uA at zero input) and was not buil
      - serious
      - Benches fed X from an ideal 100 fF source. On the converter's node coarse decisions took
        19.6 to 21.2 ns at ss_hot.
-     - Pair degeneration, compensation and output pair resized. Benches on the real node.
+     - Coarse row resized (pq_coarse_cmp): degeneration, compensation, output pair. Benches on the
+       real node.
      - decision_time, core_decision_time, coarse_decision_loaded.

@@ -482,7 +482,7 @@ proc block_end {exits} {
 
 set marks {}
 
-# ---- comparator, pq_cmp (X and XS joined)
+# ---- comparator, pq_coarse_cmp (X and XS joined)
 
 proc comparator {index x y strap_vss strap_vdd} {
     global block
@@ -533,15 +533,15 @@ proc comparator {index x y strap_vss strap_vdd} {
     set resistor_base [dict get $block cursor]
     row {
         {res XRZ {w 0.5 l 11 nx 1} {X xc}}
-        {res XRB {w 0.5 l 25 nx 4} {gp gn}}
-        {res XRR {w 0.5 l 25 nx 4} {d e}}
+        {res XRB {w 0.5 l 22.2 nx 6} {gp gn}}
+        {res XRR {w 0.5 l 22.2 nx 6} {d e}}
         {res XRD {w 0.5 l 15.6 nx 1} {s1 s2}}
     }
 
     # compensation and battery caps beside the resistors
     set zone [expr {[dict get $block right] + 1.5}]
     cap XCB 6 gp gn $zone [expr {$resistor_base + 4.0}]
-    cap XCCP 9 xc gp $zone [expr {$resistor_base + 15.0}]
+    cap XCCP 12.7 xc gp $zone [expr {$resistor_base + 15.0}]
 
     set exits [dict create XC$index {above 2.0} OUTC$index {above 2.0} IBC$index {above 2.0} \
         VSS $strap_vss VDD $strap_vdd]

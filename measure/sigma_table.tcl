@@ -8,6 +8,8 @@
 set entries {
     comparator threshold_ua pq_cmp "threshold offset" 0.15
     comparator hysteresis_ua pq_cmp "hysteresis (mean, not sigma)" 0.25
+    comparator coarse_threshold_ua pq_coarse_cmp "threshold offset" 0.15
+    comparator coarse_hysteresis_ua pq_coarse_cmp "hysteresis (mean, not sigma)" 0.25
     inmirror_copy copy1_error_ua pq_inmirror "coarse copy 1 at 48 uA" 0.25
     inmirror_copy copy2_error_ua pq_inmirror "coarse copy 2 at 48 uA" 0.25
     inmirror_copy copy3_error_ua pq_inmirror "coarse copy 3 at 48 uA" 0.25

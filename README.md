@@ -8,7 +8,7 @@ two lower bits against 4, 8 and 12 uA. At start-up a binary search trims the DAC
 subtraction lands on the fine thresholds, which keeps the codes monotonic across the coarse boundaries.
 
 ```
- IIN ──► selector ──► input mirror (+8 uA bias) ──┬─► OC1..OC3 ──► coarse row, 3 x pq_cmp ──► OUTC1..3 ──┐
+ IIN ──► selector ──► input mirror (+8 uA bias) ──┬─► OC1..OC3 ──► 3 x pq_coarse_cmp ──► OUTC1..3 ───────┐
           ▲ ICAL 52.24 uA                          └─► ORES ──► RES ◄── residue DAC (2 x 16 uA B3,        │
           │                                                      │       16 uA B2, 5-bit trim)  ▲        │
  IREF ──► reference bank: coarse refs (source), fine refs (sink), ICAL, DAC reference, biases  │        │

@@ -107,15 +107,22 @@ charge.
 Two other fixes were tried on a design deck with the real bank and mirror. A PMOS from X to GP, gated by GN,
 sped up the reversal (13 to 20 ns) but kept GP high after a sinking overload (28 to 47 ns the other way) and gave the
 loop a second operating point, so it was dropped. Lighter cascodes in the bank's coarse stacks cut their drain
-capacitance by a quarter but moved the coarse references by 1 to 3 %. The fix is in the comparator. The pair's
-degeneration is now 46 kohm with 5.4 uA tails, which gives GP 4 to 6 uA at the stall, and MN10 and its Z copy are
-twice as wide, so that a sinking overload no longer lifts X into the reference's triode region. The heavy node then
-needs more of the output pair: the class-AB standing current is doubled and the Miller capacitor is 120 fF. The
-first cut kept the zero resistor large (67 kohm) and the standing current as it was, and decided in 12 ns, but with
-the input decided (C1 at 64 uA) its loop kept only 30 degrees at ss_cold. Above the zero the loop gain levels out at
-Gm times RZ, and off balance the output pair's gain keeps that above 0 dB, so RZ is now 33 kohm, below 1/Gm of the
-pair. The comparator bench, now on the converter's nodes, and the core bench, now with the bank's reference stacks
-and the mirror's copy on each X node, give the figures in the datasheet.
+capacitance by a quarter but moved the coarse references by 1 to 3 %.
+
+The fix is a coarse-row sizing of the same comparator, pq_coarse_cmp. The pair's degeneration is 46 kohm with
+5.4 uA tails, which gives GP 4 to 6 uA at the stall, and MN10 and its Z copy are twice as wide, so that a sinking
+overload no longer lifts X into the reference's triode region. The heavy node then needs more of the output pair,
+so the class-AB standing current is 1.5 times that of pq_cmp and the Miller capacitor is 240 fF. RZ is 33 kohm,
+below 1/Gm of the pair. With 67 kohm, the loop with C1's input decided (64 uA in) kept only 30 degrees at ss_cold,
+because past the zero the loop gain levels out at Gm times RZ, and off balance the output pair's gain keeps that
+above 0 dB.
+
+The first cut changed pq_cmp for all six comparators, with twice the standing current and 120 fF. It decided in
+10.7 and 11.1 ns, but in the whole run of e75705f (clean clone) the fine row lost codes at tt (three wrong codes at
+10 MS/s, DNL 0.91 LSB in one sample against 0.37 before), the model bench stopped on its time step, and the run
+took 268 CPU-minutes. In 8 mismatch samples at tt its standing current spread from 20 to 36 uA and one threshold
+lay outside 0.5 uA. The fine row's X node is light, and the fine comparators met their decision time as they were,
+so they keep pq_cmp unchanged.
 
 ## Wide single-finger PMOS devices in the kit's model
 

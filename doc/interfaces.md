@@ -8,16 +8,16 @@ and the references that meet those copies carry it too, so it cancels at every c
 
 | Block | Port | Direction | Current | Node |
 |---|---|---|---|---|
-| pq_cmp | X | input | net current, threshold 0 | held by the CC-II near 0.5 V (0.45 to 0.6 V at every corner) |
-| pq_cmp | OUT | output | | rail to rail, high for positive net current into X |
-| pq_cmp | IBIAS | input | 4 uA sourced into the pin | NMOS diode inside pq_cmp |
+| pq_cmp, pq_coarse_cmp | X | input | net current, threshold 0 | held by the CC-II near 0.5 V (0.45 to 0.6 V at every corner) |
+| pq_cmp, pq_coarse_cmp | OUT | output | | rail to rail, high for positive net current into X |
+| pq_cmp, pq_coarse_cmp | IBIAS | input | 4 uA sourced into the pin | NMOS diode inside the comparator |
 | pq_refbank | IREF | input | 16 uA sourced by the bench | NMOS diode |
 | pq_refbank | RC1 RC2 RC3 | output | sources 16+IB, 32+IB, 48+IB uA | coarse X nodes |
 | pq_refbank | RF1 RF2 RF3 | output | sinks 4+IB, 8+IB, 12+IB uA | fine X nodes |
 | pq_refbank | ICAL | output | sources 52.24 uA while CALSEL is high, nothing otherwise | pq_inmirror ICAL |
 | pq_refbank | IBIN | output | sources IB = 8 uA | pq_inmirror IBIN |
 | pq_refbank | IDREF | output | sinks 16 uA | PMOS diode in pq_dac |
-| pq_refbank | IBC1..IBC6 | output | sources 4 uA each | pq_cmp IBIAS of the three coarse and three fine comparators |
+| pq_refbank | IBC1..IBC6 | output | sources 4 uA each | IBIAS of the three coarse comparators (pq_coarse_cmp) and the three fine ones (pq_cmp) |
 | pq_refbank | IBRES | output | sources 4 uA | pq_resmirror IBIAS |
 | pq_inmirror | IIN | input | 0 to 70 uA sourced by the detector | |
 | pq_inmirror | ICAL | input | from pq_refbank | |

@@ -22,14 +22,14 @@ XM3 gp dl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * class-AB replica
 * The stack carries (VDD - Vsg - Vgs)/R, so the battery below holds exactly that gate spread at any
-* supply. With MN10 twice MNR, each output device carries about 2 uA at balance at tt.
+* supply. With MN10 twice MNR, each output device carries about 1.6 uA at balance at tt.
 XMPR d d VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-XRR d e VSS rhigh w=0.5u l=133u $ about 390 kohm
+XRR d e VSS rhigh w=0.5u l=200u $ about 590 kohm
 XMNR e e VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2 as=0.8p ad=0.8p ps=5.56u pd=5.56u
 
 * floating battery, GP driven
 XMPS gp d VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-XRB gp gn VSS rhigh w=0.5u l=133u
+XRB gp gn VSS rhigh w=0.5u l=200u
 XCB gp gn cap_cmim w=6u l=6u $ 54 fF
 XMNS gn e VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2 as=0.8p ad=0.8p ps=5.56u pd=5.56u
 

@@ -192,7 +192,9 @@ alterparam tup2=$&trip_up2
 alterparam tup3=$&trip_up3
 alterparam tfine=$&trip_fine
 reset
-tran 0.05n 2.4u 0 0.1n
+* A 0.5 ns limit on the step gave decision times within 0.04 ns of a 0.1 ns limit at ss_hot, for
+* less than half the run time.
+tran 0.1n 2.4u 0 0.5n
 let vh = {$sweep_plot}.vh
 
 * from the middle of each 1 ns step to OUT at VDD/2

@@ -6,6 +6,9 @@
 * scratch, so it goes straight to gmin stepping. The 1 Tohm shunt on every node helps that at ff_cold
 * and carries about 1 pA.
 .options noopiter rshunt=1e12
+* Gmin is stepped down by 3 instead of 10. With the default step the operating point at some
+* inputs near a coarse threshold was not found, and the ramp then ran again with a wider window.
+.options gminfactor=3
 
 VDD vdd 0 {vdd}
 Vaux aux 0 {vdd}

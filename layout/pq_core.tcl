@@ -533,8 +533,8 @@ proc comparator {index x y strap_vss strap_vdd} {
     set resistor_base [dict get $block cursor]
     row {
         {res XRZ {w 0.5 l 11 nx 1} {X xc}}
-        {res XRB {w 0.5 l 22.2 nx 6} {gp gn}}
-        {res XRR {w 0.5 l 22.2 nx 6} {d e}}
+        {res XRB {w 0.5 l 33.3 nx 6} {gp gn}}
+        {res XRR {w 0.5 l 33.3 nx 6} {d e}}
         {res XRD {w 0.5 l 15.6 nx 1} {s1 s2}}
     }
 

@@ -11,7 +11,7 @@ residue DAC against the fine thresholds, which keeps the codes monotonic across 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IIN | current input | detector current, 0 to 64 uA into the pin (up to 70 uA is tolerated), pin at 0.26 to 0.8 V |
+| IIN | current input | detector current, 0 to 64 uA into the pin (up to 70 uA is tolerated), pin at 0.26 to 0.8 V. The figures hold for a detector source of 0.5 pF and 20 Mohm at the pin, and more capacitance slows the input mirror's settling |
 | IREF | current input | 16 uA reference into the pin |
 | CLK | input | 20 MHz clock, two periods a conversion |
 | RST_N | input | active-low reset, asserted asynchronously, released away from CLK edges |

@@ -112,10 +112,18 @@ capacitance by a quarter but moved the coarse references by 1 to 3 %.
 The fix is a coarse-row sizing of the same comparator, pq_coarse_cmp. The pair's degeneration is 46 kohm with
 5.4 uA tails, which gives GP 4 to 6 uA at the stall, and MN10 and its Z copy are twice as wide, so that a sinking
 overload no longer lifts X into the reference's triode region. The heavy node then needs more of the output pair,
-so the class-AB standing current is 1.5 times that of pq_cmp and the Miller capacitor is 240 fF. RZ is 33 kohm,
-below 1/Gm of the pair. With 67 kohm, the loop with C1's input decided (64 uA in) kept only 30 degrees at ss_cold,
-because past the zero the loop gain levels out at Gm times RZ, and off balance the output pair's gain keeps that
-above 0 dB.
+so the class-AB standing current is 1.5 times that of pq_cmp (1.6 against 1.06 uA per output device at tt) and
+the Miller capacitor is 240 fF. RZ is 33 kohm, below 1/Gm of the pair. With 67 kohm, the loop with C1's input
+decided (64 uA in) kept only 30 degrees at ss_cold, because past the zero the loop gain levels out at Gm times RZ,
+and off balance the output pair's gain keeps that above 0 dB.
+
+A first form of this sizing had 390 kohm in the replica and battery, 2.3 uA per output device. It decided in 11.6
+and 11.9 ns, but the threshold offset scales with that current. Over 32 stand-alone samples (slow ramps) its
+threshold sigma was 0.35 uA at tt against 0.21 uA for pq_cmp, and its static current 25.8 uA against the 25 uA
+budget. In its whole run (30be621, clean clone) INL reached 0.75 LSB at ff_cold and DNL 0.53 LSB at ss_cold. With
+590 kohm, as in pq_cmp, the sigma is 0.23 uA at tt (0.23, 0.16 and 0.34 uA at ss_hot, ss_cold and ff_cold), the
+static current 22.7 uA, and the decision 12.7 and 12.8 ns on the converter's X nodes (comparator bench, extracted
+core, before the whole run).
 
 The first cut changed pq_cmp for all six comparators, with twice the standing current and 120 fF. It decided in
 10.7 and 11.1 ns, but in the whole run of e75705f (clean clone) the fine row lost codes at tt (three wrong codes at

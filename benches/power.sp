@@ -4,6 +4,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param fclk=20e6 iin=34u
 .include converter_fixture.sp
+* A 1 Tohm shunt on every node. Without it the run stopped on its time step at 3.91 us in the fine row;
+* a 1e-11 gmin or a finer print step did not help. It carries about 1 pA a node.
+.options rshunt=1e12
 Iin aux iin_src pwl(0 0 200n {iin})
 
 .control

@@ -513,3 +513,61 @@ form keeps the standing current exact (0.0004 uA at zero input) and was not buil
      - Coarse row resized (pq_coarse_cmp): degeneration, compensation, output pair. Benches on the
        real node.
      - decision_time, core_decision_time, coarse_decision_loaded.
+
+The coarse row's own comparator sizing (pq_coarse_cmp, R46) was reviewed the same way, on the
+specification and a description of the change with its sizes and bench figures (C1 to C6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - serious
+     - The decision figures come from a bench source stepped on each coarse X node. A real 70 to
+       14 uA input step must also settle the mirror's gate line and the copy's cascode node.
+     - None in the cell. The decision row is defined on the X node, and the input path is judged
+       through IIN with its source impedance.
+     - codes_10msps (steps bench, 64 to 14, 70 to 46 uA and the cases after 70 and 0 uA);
+       inmirror_settling, listed.
+   * - C2
+     - serious
+     - A fine comparator that sees a large overload while the DAC dumps must still decide 2 uA past
+       its trip within 15 ns.
+     - None. The fine row keeps pq_cmp unchanged.
+     - comparator bench, F1 after the +66 uA acquire overload (decide_fine_ns, 7.6 and 8.2 ns at
+       ss_hot and ss_cold).
+   * - C3
+     - moderate
+     - With the light degeneration, 1/Gm of the pair may fall below RZ at ff_cold. The decided loop was
+       opened only on C1 with 64 and 18 uA in, not on C3 with MN10 sinking 48 uA.
+     - None needed. C3 opened with 0 and 4 uA in keeps 132 and 133 degrees at ss_cold and 110 degrees
+       at ff_cold.
+     - stability bench cases c3_iin0 and c3_iin4 on a scratch copy of e33234f.
+   * - C4
+     - moderate
+     - The coarse threshold sigma (0.23 uA at tt, 0.34 uA at ff_cold by slow ramps on 32 stand-alone
+       samples) is over the plan's 0.15 uA, and with the fine offsets it leaves little DNL margin at
+       the coarse boundaries.
+     - Open. The same measure gives 0.21 and 0.26 uA for pq_cmp, whose sigma table figure is 0.11 uA,
+       so the two measures differ. Output and replica devices of twice the length (with 390 kohm)
+       brought it from 0.35 to 0.21 uA at tt but slowed the drawn core's decision to 15.5 ns.
+     - dnl and inl (linearity bench, 8 samples a corner); the sigma table has not been run again.
+   * - C5
+     - moderate
+     - Positive feedback cannot give negative hysteresis, yet single stand-alone samples read -0.16 uA
+       (ss_cold) and -0.09 uA (ff_cold). The output may chatter near its trip.
+     - Open. Those samples have not been run again on the converter's X nodes at a slower ramp.
+     - linearity bench (a trip that crosses VDD/2 more than once on a ramp side is run again and
+       reported).
+   * - C6
+     - moderate
+     - The overdrive counts from each sample's own trip. A 3 sigma offset at ss_hot leaves about
+       1.3 uA from the ideal level, where X stalls nearer Y and GP gets less drive.
+     - None. The specification's overdrive is past the comparator's trip, and the codes are judged
+       against each sample's measured static thresholds.
+     - codes_10msps (steps bench), dnl (linearity bench).

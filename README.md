@@ -21,12 +21,13 @@ subtraction lands on the fine thresholds, which keeps the codes monotonic across
 
 ## Results
 
-The figures below come from the whole sign-off run of commit d993078 on a clean clone (`.ci/run`), and the run of commit
-0a83ef0 gave the same figure for every row. The converter
-benches (ramp, steps, linearity, calibration, power, residue and rescopy) simulate the schematic blocks with junction
-areas and estimated wire loads, and the drawn subtraction core (coarse comparators and residue DAC) from its layout:
-Magic's extraction with parallel fingers merged and couplings under 0.5 fF grounded (layout/sim_netlist.tcl). The
-comparator, stability and input mirror benches hold only schematic blocks. The model rows run the real-number model
+The figures below come from the whole sign-off run of commit e33234f on a clean clone (`.ci/run`). The converter
+benches (ramp, steps, linearity, calibration, power, residue and rescopy) and the comparator bench simulate the
+schematic blocks with junction areas and estimated wire loads, and the drawn subtraction core (coarse comparators
+and residue DAC) from its layout: Magic's extraction with parallel fingers merged and couplings under 0.5 fF
+grounded (layout/sim_netlist.tcl). The comparator bench times every comparator on its own X node of the converter,
+with the reference, the copy and the wire that the converter gives it. The stability and input mirror benches hold
+only schematic blocks, the stability bench with the converter's blocks around each loop. The model rows run the real-number model
 with parameters from block simulations at the same corner. The core's own row (`signoff run signoff/pq_core.toml`)
 is judged on Magic's extraction as it is. Rows that are not met are listed in `signoff/pending` with their reasons
 and recorded attempts.
@@ -35,19 +36,19 @@ and recorded attempts.
 |---|---|---|---|---|---|---|---|
 | ramp_typical (code faults) | 0 | 0 |  |  |  | extracted core | met |
 | ramp_corners (code faults) | 0 | 0 | 2 | 0 | 0 | extracted core | not met |
-| dnl after calibration (LSB, worst of 8 samples) | 0.5 | 0.37 | 1.53 | 0.4998 | 0.59 | extracted core | not met |
-| inl after calibration (LSB, worst of 8 samples) | 0.6 | 0.37 | 1.65 | 0.49 | 0.59 | extracted core | not met |
-| dnl before trim (LSB, worst of 8 samples) | printed | 0.63 | 1.82 | 0.68 | 1.08 | extracted core | printed |
-| dnl before trim at tt, stretch | 0.5 | 0.63 |  |  |  | extracted core | not met |
-| codes_10msps (wrong codes, 20 MHz clock) | 0 | 0 | 7 | 4 | 0 | extracted core | not met |
+| dnl after calibration (LSB, worst of 8 samples) | 0.5 | 0.40 | 1.53 | 0.507 | 0.65 | extracted core | not met |
+| inl after calibration (LSB, worst of 8 samples) | 0.6 | 0.39 | 1.62 | 0.55 | 0.69 | extracted core | not met |
+| dnl before trim (LSB, worst of 8 samples) | printed | 0.71 | 1.85 | 0.70 | 0.98 | extracted core | printed |
+| dnl before trim at tt, stretch | 0.5 | 0.71 |  |  |  | extracted core | not met |
+| codes_10msps (wrong codes, 20 MHz clock) | 0 | 1 | 4 | 2 | 0 | extracted core | not met |
 | codes_20msps, stretch (wrong codes, 40 MHz clock) | 0 | 66 |  |  |  | extracted core | printed, not met |
-| decision_time (ns) | 15 |  | 8.25 | 9.32 |  | schematic | met |
-| core_decision_time (ns), pq_core.toml | 15 |  | 12.75 | 14.34 |  | extracted (Magic) | met |
-| residue_settling (ns) | 10 |  | 15.1 | 30.9 |  | extracted core | not met |
+| decision_time, on the converter's X nodes (ns) | 15 |  | 12.74 | 12.77 |  | extracted core | met |
+| core_decision_time (ns), pq_core.toml | 15 |  | 13.86 | 13.84 |  | extracted (Magic) | met |
+| residue_settling (ns) | 10 |  | 15.1 | 30.8 |  | extracted core | not met |
 | calibration_cycles | 32 | 12 | 12 | 12 | 12 | extracted core | met |
 | calibration_gain_error (LSB) | 0.25 | 0.011 | 0.64 | 0.27 | 0.33 | extracted core | not met |
-| power (mW, mid-scale, 10 MS/s) | 1.0 | 0.746 |  |  |  | extracted core | met |
-| cc2_phase_margin (deg) | 45 | 66.7 | 63.0 | 45.06 | 68.2 | schematic | met |
+| power (mW, mid-scale, 10 MS/s) | 1.0 | 0.761 |  |  |  | extracted core | met |
+| cc2_phase_margin, each comparator at its threshold (deg) | 45 | 55.9 | 55.8 | 46.95 | 56.3 | schematic | met |
 | model_agreement (LSB) | 0.25 | 0.061 |  |  |  | model against extracted core | met |
 | logic_bench (failed checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  | RTL and gates | met |
@@ -56,17 +57,18 @@ and recorded attempts.
 | flow_violations | 0 | 0 |  |  |  | routed logic | met |
 | rule_lu_b (places) | 0 | 0 |  |  |  | layout | met |
 | rule_wide_space (places) | 0 | 0 |  |  |  | layout | met |
-| inmirror_settling, own row (ns) | 35 |  | 54.1 | 38.2 |  | schematic | not met |
-| inmirror_copy, own row (uA, worst of 8 samples) | 0.75 | 0.64 |  |  |  | schematic | met |
-| residue_copy, own row (uA) | 0.25 | 0.28 | 4.53 | 1.61 | 1.13 | extracted core | not met |
-| residue_level, own row (mV) | 50 | 83 | 193 | 221 | 329 | extracted core | not met |
+| inmirror_settling, own row (ns) | 35 |  | 60.9 | 42.7 |  | schematic | not met |
+| inmirror_copy, own row (uA, worst of 8 samples) | 0.75 | 0.61 |  |  |  | schematic | met |
+| residue_copy, own row (uA) | 0.25 | 0.21 | 4.65 | 1.66 | 1.01 | extracted core | not met |
+| residue_level, own row (mV) | 50 | 63 | 217 | 231 | 308 | extracted core | not met |
 | resmirror_copy, own row (uA, worst of 8 samples) | 0.36 | 0.44 |  |  |  | schematic | not met |
+| coarse_decision_loaded, own row (ns) | 15 |  | 12.74 | 12.77 |  | extracted core | met |
 | bridge_unknown_levels, own row (samples) | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | bridge_logic, own row (errors) | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| model_dnl, own row (LSB) | 0.5 | 0.090 |  |  |  | model | met |
+| model_dnl, own row (LSB) | 0.5 | 0.095 |  |  |  | model | met |
 | model_sweep, own row (transitions) | 0 | 0 |  |  |  | model | met |
 
-The drawn core is 132.2 by 145.5 um, with zero DRC errors and an LVS match.
+The drawn core is 152.3 by 154.8 um, with zero DRC errors and an LVS match.
 
 ![pq_core layout](doc/plots/pq_core_layout.png)
 
@@ -84,8 +86,10 @@ Vsg, 150 to 330 mV away from the coarse X nodes at the slow and fast corners, an
 cascode headroom. At ss_hot it runs 4.5 uA low at 60 uA in, which moves the upper fine transitions and costs codes
 11 and 15. An amplifier-regulated residue node held RES within 8 mV and met the residue copy row at every corner,
 but it settled in 34 to 51 ns after the DAC step, against 13 to 15 ns for the diode, so it was not taken
-(doc/design_review.rst, R30). The input mirror's tail after a step down (54 ns at ss_hot) makes an input 2 uA below
-the 16 uA transition read code 4 after a 70 uA conversion at both slow corners. Three forms of a driven gate line
+(doc/design_review.rst, R30). At ss_hot the DNL leaves some transitions closer together than the steps bench's
+2 uA cases, which then read the neighbouring code. The one wrong code at tt, 58.25 uA after a 0 uA conversion, is
+at the edge with the earlier comparator as well (signoff/pending). The input mirror settles in 61 ns at ss_hot after
+52 to 0 uA, against its own 35 ns row. Three forms of a driven gate line
 for the input mirror were built or reviewed on its block decks. The one that settled in time (30 to 33 ns at the slow
 corners) let its sense current into the input node and moved the standing current by up to 3.3 uA, and the two that
 kept it exact took 100 ns or more after a large step, so the plain diode stays (doc/design_review.rst, R40, D1 to D5
@@ -174,10 +178,13 @@ The records outside CI write into doc/ and name the commit they ran on.
 
 `.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make, rsync), checks that the EDA tools it
 calls are on the PATH (signoff, ngspice, Icarus, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD) and the flow's
-platform, and then runs `make test`, which prints the CPU time of the sign-off run. The clean-clone run of commit
-0a83ef0 took 152.6 CPU-minutes, 30 minutes on 8 cores, so a machine with 2 cores needs about 80 minutes, against
-179.8 CPU-minutes for d993078. The steps bench (five runs) and the linearity bench (32 runs of about 1.5 minutes)
-take most of it. The steps bench's cases run keeps the analog default trtol (ngspice lowers it to 1 when XSPICE
+platform, and then runs `make test`, which prints the CPU time of the sign-off run. The project's budget is
+200 CPU-minutes on a busy machine, and it is not met. A clean-clone run of 30be621 took 218 CPU-minutes (37 minutes
+on 8 cores) on an otherwise idle machine, and the same run took 292 CPU-minutes while other simulations shared the
+cores, as did 303 for d0aedf3, because a busy machine stretches every process's CPU time. The steps bench (five
+runs of about 15 minutes), the linearity bench (32 runs of 1.5 to 2.5 minutes), the ramp bench (four runs of about
+8 minutes), the power bench (about 15 minutes) and the stability bench (four runs of about 4 minutes) take most of
+it, so a machine with 2 cores needs close to two hours. The figure of each run is printed by `make test`. The steps bench's cases run keeps the analog default trtol (ngspice lowers it to 1 when XSPICE
 devices are present), and the static deck runs the start-up search as one transient with the trials back to back,
 as the converter does. Both gave the same trims, transitions and 10 MS/s codes at tt and ss_hot. At 40 MHz one
 conversion that was already wrong reads another wrong code (the count stays 66), and xtrtol=3 kept it as before. The noise bench has no

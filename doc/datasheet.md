@@ -25,8 +25,10 @@ residue DAC against the fine thresholds, which keeps the codes monotonic across 
 
 The input mirror copies IIN to the three coarse comparators, which compare it with 16, 32 and 48 uA, and to the
 residue node. Once the coarse row has decided, the DAC subtracts 16 uA for every coarse step at the residue node,
-and the residue mirror copies what is left to the fine comparators at 4, 8 and 12 uA. Every comparator is the same
-CC-II current comparator with positive feedback. The control logic registers both rows, encodes the two
+and the residue mirror copies what is left to the fine comparators at 4, 8 and 12 uA. Every comparator is the
+CC-II current comparator with positive feedback. The coarse row has its own sizing of it (pq_coarse_cmp), because
+each coarse X node also carries a reference stack of the bank and a cascode copy of the input mirror, about 0.3 pF
+in all. The control logic registers both rows, encodes the two
 thermometer codes into D3..D0 and steers the DAC.
 
 A conversion takes four 25 ns phases.
@@ -62,7 +64,7 @@ lies at or beyond the end of the trim range.
 - IIN sources current into the pin, which sits at 0.26 to 0.8 V over the corners. Inputs above 64 uA read code 15,
   and up to 70 uA are tolerated. At the slow corners the input mirror's tail after a 70 uA conversion can still move
   the next code just below 16 uA (the wrong codes at 10 MS/s below).
-- The supply current at tt and mid-scale input is 606 uA at 1.2 V, plus the 16 uA of IREF (0.746 mW in all).
+- The supply current at tt and mid-scale input is 618 uA at 1.2 V, plus the 16 uA of IREF (0.761 mW in all).
 
 ## Performance
 
@@ -71,7 +73,7 @@ core" means that the converter ran with the drawn subtraction core from its layo
 schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds only schematic
 blocks. The model rows run the real-number model with parameters from block simulations at the same corner.
 
-The figures are those of the whole sign-off run of commit d993078, unless the row names another run. Samples are
+The figures are those of the whole sign-off run of commit e33234f, unless the row names another run. Samples are
 mismatch samples with fixed seeds. The limits are the specification's.
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | View |
@@ -80,19 +82,19 @@ mismatch samples with fixed seeds. The limits are the specification's.
 | Conversion rate | | 10 MS/s from 20 MHz | | | | |
 | Ramp 0 to 66 uA, code faults at tt | 0 | 0 | | | | extracted core |
 | Ramp 0 to 66 uA, code faults | 0 | 0 | 2 | 0 | 0 | extracted core |
-| DNL after calibration, worst of 8 samples (LSB) | 0.5 | 0.37 | 1.53 | 0.4998 | 0.59 | extracted core |
-| INL after calibration, worst of 8 samples (LSB) | 0.6 | 0.37 | 1.65 | 0.49 | 0.59 | extracted core |
-| DNL before trim, worst of 8 samples (LSB), printed | | 0.63 | 1.82 | 0.68 | 1.08 | extracted core |
-| DNL before trim at tt, stretch (LSB) | 0.5 | 0.63 | | | | extracted core |
-| Wrong codes at 10 MS/s, cases 2 uA beside each static threshold and full-scale steps | 0 | 0 | 7 | 4 | 0 | extracted core |
+| DNL after calibration, worst of 8 samples (LSB) | 0.5 | 0.40 | 1.53 | 0.507 | 0.65 | extracted core |
+| INL after calibration, worst of 8 samples (LSB) | 0.6 | 0.39 | 1.62 | 0.55 | 0.69 | extracted core |
+| DNL before trim, worst of 8 samples (LSB), printed | | 0.71 | 1.85 | 0.70 | 0.98 | extracted core |
+| DNL before trim at tt, stretch (LSB) | 0.5 | 0.71 | | | | extracted core |
+| Wrong codes at 10 MS/s, cases 2 uA beside each static threshold and full-scale steps | 0 | 1 | 4 | 2 | 0 | extracted core |
 | Wrong codes at 20 MS/s, stretch | 0 | 66 | | | | extracted core |
-| Comparator decision, 2 uA after the worst overload (ns) | 15 | | 8.25 | 9.32 | | schematic |
-| Coarse comparator decision in the drawn core (ns), signoff/pq_core.toml | 15 | | 12.75 | 14.34 | | extracted (Magic) |
-| Residue settling to 1 uA (ns) | 10 | | 15.1 | 30.9 | | extracted core |
+| Comparator decision on the converter's X nodes, 2 uA after the worst overload (ns) | 15 | | 12.74 | 12.77 | | extracted core |
+| Coarse comparator decision in the drawn core (ns), signoff/pq_core.toml | 15 | | 13.86 | 13.84 | | extracted (Magic) |
+| Residue settling to 1 uA (ns) | 10 | | 15.1 | 30.8 | | extracted core |
 | Calibration (conversions) | 32 | 12 | 12 | 12 | 12 | extracted core |
 | DAC gain error after trim (LSB) | 0.25 | 0.011 | 0.64 | 0.27 | 0.33 | extracted core |
-| Power, mid-scale input, IREF included (mW) | 1.0 | 0.746 | | | | extracted core |
-| Smallest phase margin of any feedback loop (deg) | 45 | 66.7 | 63.0 | 45.06 | 68.2 | schematic |
+| Power, mid-scale input, IREF included (mW) | 1.0 | 0.761 | | | | extracted core |
+| Smallest phase margin of any feedback loop, each comparator at its threshold (deg) | 45 | 55.9 | 55.8 | 46.95 | 56.3 | schematic |
 | Model transitions against the transistors' (LSB) | 0.25 | 0.061 | | | | model and extracted core |
 | Logic bench, failed checks | 0 | 0 | | | | RTL and model |
 | Unknown outputs after reset | 0 | 0 | | | | RTL and gates |
@@ -102,32 +104,39 @@ mismatch samples with fixed seeds. The limits are the specification's.
 | N+ farther than 20 um from a substrate tie (LU.b) | 0 | 0 | | | | layout |
 | Spaces beside wide metal below the kit's rule | 0 | 0 | | | | layout |
 
+The phase margin is taken with each comparator at its threshold. Off balance, with a comparator's input decided,
+the stability bench gives 45.8 to 46.1 degrees at ss_cold for the fine comparators 2 uA below their thresholds
+and 57.7 degrees for coarse comparator 1 with 64 uA in, the smallest of the four corners. Coarse comparator 3 with
+0 uA in keeps 132 degrees at ss_cold and 110 degrees at ff_cold (the same bench with that case added, outside the
+sign-off run).
+
 The rows below are the project's own, set to hold the blocks to their budgets in the plan.
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | View |
 |---|---|---|---|---|---|---|
-| Input mirror copies within 1 uA after the worst step (ns) | 35 | | 54.1 | 38.2 | | schematic |
-| Input mirror copy error at 48 uA, worst of 8 samples (uA) | 0.75 | 0.64 | | | | schematic |
-| Residue copy against the coarse copy at 52 and 60 uA (uA) | 0.25 | 0.28 | 4.53 | 1.61 | 1.13 | extracted core |
-| Residue node against the coarse X node (mV) | 50 | 83 | 193 | 221 | 329 | extracted core |
+| Input mirror copies within 1 uA after the worst step (ns) | 35 | | 60.9 | 42.7 | | schematic |
+| Input mirror copy error at 48 uA, worst of 8 samples (uA) | 0.75 | 0.61 | | | | schematic |
+| Residue copy against the coarse copy at 52 and 60 uA (uA) | 0.25 | 0.21 | 4.65 | 1.66 | 1.01 | extracted core |
+| Residue node against the coarse X node (mV) | 50 | 63 | 217 | 231 | 308 | extracted core |
 | Residue mirror copy error, worst of 8 samples (uA) | 0.36 | 0.44 | | | | schematic |
+| Coarse comparators on the converter's X nodes, 2 uA past the trip point after 64, 70 and 0 uA (ns) | 15 | | 12.74 | 12.77 | | extracted core |
 | Unknown logic levels at the bridges (samples) | 0 | 0 | 0 | 0 | 0 | schematic |
 | Wrong trim or code through the bridges | 0 | 0 | 0 | 0 | 0 | schematic |
-| DNL of the model's own transitions (LSB) | 0.5 | 0.090 | | | | model |
+| DNL of the model's own transitions (LSB) | 0.5 | 0.095 | | | | model |
 | Model transitions that its own conversions place off | 0 | 0 | | | | model |
 
 Where a row is not met, the README and signoff/pending give the cause and the attempts made. In short, the residue
 node is a plain PMOS diode, which sits 150 to 330 mV away from the coarse X nodes at the slow and fast corners, so
 the residue copy loses its cascode headroom and runs 4.5 uA low at 60 uA in at ss_hot. That sets the DAC trim and
-the upper fine transitions off, which costs codes 11 and 15 at ss_hot. The input mirror's tail after a step down
-costs the codes just below 16 uA after a 70 uA conversion at the slow corners.
+the upper fine transitions off, which costs codes 11 and 15 at ss_hot. There the DNL also leaves some transitions
+closer together than the 2 uA of the cases at speed, which then read the neighbouring code.
 
 ## Noise
 
 The input-referred current noise of the input mirror, the reference bank and a comparator's front end is an
 estimate from a small-signal `.noise` analysis (benches/noise.sp) with each comparator on its threshold, where its
 gain is largest. ngspice has no periodic noise analysis, so the clocked operation and the positive feedback's
-regeneration are not in it. Over 1 kHz to 50 MHz, the bandwidth of a 10 ns decision, it gives a coarse comparator on the input mirror 95 nA rms at tt (80 to 124 nA over the four corners, 4.0 pA/sqrt(Hz) at 1 MHz), and a fine comparator on the residue mirror 165 nA rms at tt (`signoff sim signoff/posquant.toml noise` at commit b214e0e, schematic). At ss_hot and ss_cold the fine comparator's Z node sits at 0.90 and 1.04 V in that analysis, away from its trip point, so the fine figures there (254 and 115 nA) are less trustworthy. That is
+regeneration are not in it. Over 1 kHz to 50 MHz, the bandwidth of a 10 ns decision, it gives a coarse comparator on the input mirror 60 nA rms at tt (53 to 76 nA over the four corners, 4.1 pA/sqrt(Hz) at 1 MHz), and a fine comparator on the residue mirror 164 nA rms at tt (`signoff sim signoff/posquant.toml noise` at commit e33234f, schematic). At ss_hot and ss_cold the fine comparator's Z node sits at 0.90 and 1.04 V in that analysis, away from its trip point, so the fine figures there (255 and 114 nA) are less trustworthy. That is
 far below the 0.4 uA of mismatch that the accuracy budget allows, so noise is not a limit of this converter.
 
 ## Plots

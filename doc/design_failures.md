@@ -132,6 +132,14 @@ took 268 CPU-minutes. In 8 mismatch samples at tt its standing current spread fr
 lay outside 0.5 uA. The fine row's X node is light, and the fine comparators met their decision time as they were,
 so they keep pq_cmp unchanged.
 
+## Power bench stopped on its time step
+
+With the coarse row's own sizing, the power bench at tt stopped at 3.91 us, inside its measuring window, with the
+time step collapsed at the third fine comparator's output (whole run of e33234f, clean clone). A 1e-11 gmin and a
+finer print step stopped in the same way, at 3.91 and 4.13 us. A 1 Tohm shunt on every node, as the static deck
+already has, let it run through and gave 0.761 mW (power bench alone on a copy of e33234f). A 0.2 and a 0.3 ns
+step limit were not run to the end.
+
 ## Wide single-finger PMOS devices in the kit's model
 
 The sg13_lv_pmos model loses current per um above about 16 um in one finger: at the same bias, 2.5 uA/um at

@@ -20,6 +20,10 @@ cmp_delay_t0_ns + cmp_delay_q_ns_ua / |net| after the last change of the net cur
 the full-code DAC current minus 48 uA, in LSB. The 33 parameters are read from `+pq_params=FILE` as `name = value`
 lines, every name exactly once. A bench may set `dac_unit_trim0_ua` between resets to try other DAC gains.
 
+The delay is fitted on F1 and given to all six comparators. The coarse row has its own sizing (pq_coarse_cmp) and
+decides 2 uA past its trip point in 12.7 to 12.8 ns at the slow corners on its X nodes (comparator bench), which the
+model does not have as a parameter of its own yet (signoff/pending).
+
 ## The model bench
 
 The model bench (measure/model_bench.tcl, bench `model` in signoff/posquant.toml) runs at one corner in about two
@@ -70,32 +74,32 @@ model_agreement still holds with the fault (0.064 LSB), because the model measur
 
 ## Figures at tt
 
-From the model bench at tt in `make model-transfer` at commit e63cb84 (schematic blocks, extracted core, nominal devices).
-Both calibrations found trim 12, and the model's gain error after trim is 0.029 LSB.
+From the model bench at tt (`signoff sim signoff/posquant.toml model --corner tt` at commit e33234f, schematic blocks,
+extracted core, nominal devices). Both calibrations found trim 12, and the model's gain error after trim is 0.029 LSB.
 
 | Parameter | Value | Parameter | Value | Parameter | Value |
 |---|---|---|---|---|---|
-| copy_gain_c1 | 0.99637 | ref_c1_ua | 24.0516 | rm_gain_f1 | 0.97304 |
-| copy_gain_c2 | 0.99684 | ref_c2_ua | 40.0780 | rm_gain_f2 | 0.97626 |
-| copy_gain_c3 | 0.99837 | ref_c3_ua | 56.0940 | rm_gain_f3 | 0.98039 |
+| copy_gain_c1 | 0.99818 | ref_c1_ua | 24.0516 | rm_gain_f1 | 0.97304 |
+| copy_gain_c2 | 0.99854 | ref_c2_ua | 40.0842 | rm_gain_f2 | 0.97626 |
+| copy_gain_c3 | 0.99915 | ref_c3_ua | 56.1145 | rm_gain_f3 | 0.98039 |
 | copy_gain_res | 0.99710 | ref_f1_ua | 12.0184 | rm_offset_f1_ua | 0.3538 |
-| copy_bias_c1_ua | 8.1141 | ref_f2_ua | 16.0209 | rm_offset_f2_ua | 0.3365 |
-| copy_bias_c2_ua | 8.1267 | ref_f3_ua | 20.0224 | rm_offset_f3_ua | 0.2998 |
-| copy_bias_c3_ua | 8.1267 | ical_ua | 52.3212 | cmp_offset_c1_ua | 0.0864 |
-| copy_bias_res_ua | 8.1077 | dac_unit_trim0_ua | 14.2066 | cmp_offset_c2_ua | 0.0840 |
-| cmp_hysteresis_ua | 0.0787 | dac_unit_per_trim_ua | 0.15252 | cmp_offset_c3_ua | 0.0772 |
+| copy_bias_c1_ua | 8.0822 | ref_f2_ua | 16.0209 | rm_offset_f2_ua | 0.3365 |
+| copy_bias_c2_ua | 8.0815 | ref_f3_ua | 20.0224 | rm_offset_f3_ua | 0.2998 |
+| copy_bias_c3_ua | 8.0776 | ical_ua | 52.3211 | cmp_offset_c1_ua | 0.1303 |
+| copy_bias_res_ua | 8.1077 | dac_unit_trim0_ua | 14.2066 | cmp_offset_c2_ua | 0.1308 |
+| cmp_hysteresis_ua | 0.0788 | dac_unit_per_trim_ua | 0.15252 | cmp_offset_c3_ua | 0.1291 |
 | cmp_delay_t0_ns | 6.621 | dac_b3_ratio | 2.00029 | cmp_offset_f1_ua | 0.0922 |
 | cmp_delay_q_ns_ua | 0.1749 | | | cmp_offset_f2_ua | 0.0877 |
 | | | | | cmp_offset_f3_ua | 0.0852 |
 
 | Transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| model (uA) | 3.986 | 8.071 | 12.131 | 15.909 | 20.070 | 24.155 | 28.215 | 31.968 | 36.158 | 40.243 | 44.303 | 47.968 | 52.242 | 56.326 | 60.386 |
-| transistors (uA) | 4.039 | 8.121 | 12.217 | 15.932 | 20.066 | 24.157 | 28.291 | 32.017 | 36.046 | 40.181 | 44.403 | 48.069 | 51.998 | 56.251 | 60.606 |
-| error (LSB) | -0.013 | -0.013 | -0.022 | -0.006 | 0.001 | -0.001 | -0.019 | -0.012 | 0.028 | 0.016 | -0.025 | -0.025 | 0.061 | 0.019 | -0.055 |
+| model (uA) | 3.986 | 8.071 | 12.131 | 15.868 | 20.070 | 24.155 | 28.215 | 31.919 | 36.158 | 40.243 | 44.303 | 47.949 | 52.241 | 56.326 | 60.386 |
+| transistors (uA) | 4.036 | 8.122 | 12.222 | 15.880 | 20.066 | 24.158 | 28.293 | 31.943 | 36.043 | 40.184 | 44.406 | 47.989 | 51.999 | 56.252 | 60.608 |
+| error (LSB) | -0.012 | -0.013 | -0.023 | -0.003 | 0.001 | -0.001 | -0.019 | -0.006 | 0.029 | 0.015 | -0.026 | -0.010 | 0.061 | 0.019 | -0.055 |
 
-transition_error_lsb is 0.061 LSB (transition 13). The model's DNL is 0.090 LSB and its INL 0.083 LSB, against 0.093
-and 0.130 LSB for the transistors' transitions. No swept transition disagrees. The largest fit residual is that of
+transition_error_lsb is 0.061 LSB (transition 13). The model's DNL is 0.095 LSB and its INL 0.087 LSB, against 0.113
+and 0.131 LSB for the transistors' transitions. No swept transition disagrees. The largest fit residual is that of
 ORES (0.23 uA), whose copy is not quite linear over the whole input range even at tt.
 
 ## Other corners and records

@@ -95,7 +95,7 @@ corners) let its sense current into the input node and moved the standing curren
 kept it exact took 100 ns or more after a large step, so the plain diode stays (doc/design_review.rst, R40, D1 to D5
 and R41).
 
-The mismatch of each block, from its own bench with 8 samples at tt, is in doc/sigma_table.md. The input mirror's
+The mismatch of each block, from its own bench with 8 samples at tt, is in doc/sigma_table.md, which was run before the coarse row had its own comparator sizing. The input mirror's
 coarse copies and the residue mirror's copies are over their budgets. The crossings of the specification's ranges
 are recorded in doc/crossings.md, and the linearity bench at a ramp four times slower in doc/slow_ramp.md (the
 static thresholds move by 0.033 LSB at most).

@@ -179,8 +179,8 @@ The records outside CI write into doc/ and name the commit they ran on.
 `.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make, rsync), checks that the EDA tools it
 calls are on the PATH (signoff, ngspice, Icarus, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD) and the flow's
 platform, and then runs `make test`, which prints the CPU time of the sign-off run. The project's budget is
-200 CPU-minutes on a busy machine, and it is not met. A clean-clone run of 30be621 took 218 CPU-minutes (37 minutes
-on 8 cores) on an otherwise idle machine, and the same run took 292 CPU-minutes while other simulations shared the
+200 CPU-minutes on a busy machine, and it is not met. The clean-clone run of 9fa148e took 294.9 CPU-minutes (48 minutes
+on 8 cores), and one of 30be621 took 218 CPU-minutes (37 minutes) on an otherwise idle machine, and the same run took 292 CPU-minutes while other simulations shared the
 cores, as did 303 for d0aedf3, because a busy machine stretches every process's CPU time. The steps bench (five
 runs of about 15 minutes), the linearity bench (32 runs of 1.5 to 2.5 minutes), the ramp bench (four runs of about
 8 minutes), the power bench (about 15 minutes) and the stability bench (four runs of about 4 minutes) take most of

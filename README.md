@@ -21,7 +21,8 @@ subtraction lands on the fine thresholds, which keeps the codes monotonic across
 
 ## Results
 
-The figures below come from the whole sign-off run of commit e33234f on a clean clone (`.ci/run`). The converter
+The figures below come from the whole sign-off run of commit 9fa148e on a clean clone (`.ci/run`), which gave the
+same figure as the run of e33234f for every row but power, whose bench stopped there (doc/design_failures.md). The converter
 benches (ramp, steps, linearity, calibration, power, residue and rescopy) and the comparator bench simulate the
 schematic blocks with junction areas and estimated wire loads, and the drawn subtraction core (coarse comparators
 and residue DAC) from its layout: Magic's extraction with parallel fingers merged and couplings under 0.5 fF

@@ -72,12 +72,13 @@ Icasef 0 xan.xf1 pwl(0 0 2200n 0 2201n {(1-sweep)*70u} 2300n {(1-sweep)*70u} 230
 * stand-alone comparators, one of each row, for threshold, hysteresis, sense and static current
 * Only the slow ramp runs here, so X's load does not matter. The source has 2 Mohm and 100 fF beside
 * it, returned to 0.5 V, so that the programmed current is the net current into X to within 50 nA.
+* The ramps span 1.5 uA each side, because a mismatch sample's trip can lie 0.7 uA or more from zero at ff_cold.
 VDDR vddr 0 {vdd}
 VXREF xref 0 0.5
 IBR vddr ibr 4u
 RBR ibr 0 50Meg
 CBR ibr 0 20f
-IXR xref xr PWL(0 -0.5u 100n -0.5u 700n 0.5u 800n 0.5u 1.4u -0.5u 1.45u -0.5u)
+IXR xref xr PWL(0 -1.5u 100n -1.5u 1.1u 1.5u 1.2u 1.5u 2.2u -1.5u 2.3u -1.5u)
 RXR xr xref 2Meg
 CXR xr 0 100f
 VMXR xr xrd 0
@@ -89,7 +90,7 @@ VDDK vddk 0 {vdd}
 IBK vddk ibk 4u
 RBK ibk 0 50Meg
 CBK ibk 0 20f
-IXK xref xk PWL(0 -0.5u 100n -0.5u 700n 0.5u 800n 0.5u 1.4u -0.5u 1.45u -0.5u)
+IXK xref xk PWL(0 -1.5u 100n -1.5u 1.1u 1.5u 1.2u 1.5u 2.2u -1.5u 2.3u -1.5u)
 RXK xk xref 2Meg
 CXK xk 0 100f
 VMXK xk xkd 0
@@ -131,9 +132,9 @@ let hysteresis_fine_ua = (trip_fine_up - trip_fine)*1e6
 
 * threshold, hysteresis and sense of the stand-alone comparator
 meas tran trip_up find i(vmxr) when v(outr)=vh rise=1 from=100n
-meas tran trip_down find i(vmxr) when v(outr)=vh fall=1 from=800n
+meas tran trip_down find i(vmxr) when v(outr)=vh fall=1 from=1.2u
 meas tran out_negative find v(outr) at=90n
-meas tran out_positive find v(outr) at=750n
+meas tran out_positive find v(outr) at=1.15u
 let hysteresis_ua = (trip_up - trip_down)*1e6
 let threshold_ua = (trip_up + trip_down)/2*1e6
 let sense_positive = floor(out_positive/supply + 0.5)
@@ -141,16 +142,16 @@ let sense_negative = floor(out_negative/supply + 0.5)
 
 * its X at zero net current, and its static current with the bias, in both states
 meas tran x_volts find v(xrd) when i(vmxr)=0 rise=1 from=100n
-meas tran x_volts_down find v(xrd) when i(vmxr)=0 fall=1 from=800n
+meas tran x_volts_down find v(xrd) when i(vmxr)=0 fall=1 from=1.2u
 meas tran idd_low avg i(vddr) from=50n to=90n
-meas tran idd_high avg i(vddr) from=720n to=790n
+meas tran idd_high avg i(vddr) from=1.12u to=1.19u
 let static_ua = max(-idd_low, -idd_high)*1e6
 
 * the same for the coarse row's comparator
 meas tran coarse_trip_up find i(vmxk) when v(outk)=vh rise=1 from=100n
-meas tran coarse_trip_down find i(vmxk) when v(outk)=vh fall=1 from=800n
+meas tran coarse_trip_down find i(vmxk) when v(outk)=vh fall=1 from=1.2u
 meas tran coarse_idd_low avg i(vddk) from=50n to=90n
-meas tran coarse_idd_high avg i(vddk) from=720n to=790n
+meas tran coarse_idd_high avg i(vddk) from=1.12u to=1.19u
 let coarse_hysteresis_ua = (coarse_trip_up - coarse_trip_down)*1e6
 let coarse_threshold_ua = (coarse_trip_up + coarse_trip_down)/2*1e6
 let coarse_static_ua = max(-coarse_idd_low, -coarse_idd_high)*1e6

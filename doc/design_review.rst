@@ -555,15 +555,22 @@ specification and a description of the change with its sizes and bench figures (
        the coarse boundaries.
      - Open. The same measure gives 0.21 and 0.26 uA for pq_cmp, whose sigma table figure is 0.11 uA,
        so the two measures differ. Output and replica devices of twice the length (with 390 kohm)
-       brought it from 0.35 to 0.21 uA at tt but slowed the drawn core's decision to 15.5 ns.
-     - dnl and inl (linearity bench, 8 samples a corner); the sigma table has not been run again.
+       brought it from 0.35 to 0.21 uA at tt but slowed the drawn core's decision to 15.5 ns. At
+       ff_cold, 16 later samples gave 0.32 uA (and one at -2.2 uA) for pq_coarse_cmp and 0.45 uA for
+       pq_cmp. The 32-sample figures left out samples that did not trip within their 1 uA ramps (3 and 9
+       of 32 at ff_cold). The -2.2 uA sample has its battery current 16 % below the replica's and its
+       output pair at 7.3 uA, so the tail comes from the battery (a copied current times 590 kohm),
+       which pq_cmp shares. A fix belongs to both rows (doc/design_failures.md).
+     - dnl and inl (linearity bench, 8 samples a corner); the sigma table (tt).
    * - C5
      - moderate
      - Positive feedback cannot give negative hysteresis, yet single stand-alone samples read -0.16 uA
        (ss_cold) and -0.09 uA (ff_cold). The output may chatter near its trip.
-     - Open. Those samples have not been run again on the converter's X nodes at a slower ramp.
-     - linearity bench (a trip that crosses VDD/2 more than once on a ramp side is run again and
-       reported).
+     - Open. At ss_cold, 2 of 16 later stand-alone samples of pq_coarse_cmp crossed VDD/2 three and
+       five times on the rising ramp (2 uA/us) within 230 ns, and the last fall then lies above the
+       first rise. pq_cmp did not chatter in 16 samples. Not run on the converter's X nodes.
+     - Nothing yet. ramp_corners runs nominal devices, and the linearity bench takes the first rise and
+       the last fall of each ramp, so neither would show chatter in a mismatch sample.
    * - C6
      - moderate
      - The overdrive counts from each sample's own trip. A 3 sigma offset at ss_hot leaves about

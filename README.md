@@ -88,16 +88,19 @@ cascode headroom. At ss_hot it runs 4.5 uA low at 60 uA in, which moves the uppe
 11 and 15. An amplifier-regulated residue node held RES within 8 mV and met the residue copy row at every corner,
 but it settled in 34 to 51 ns after the DAC step, against 13 to 15 ns for the diode, so it was not taken
 (doc/design_review.rst, R30). At ss_hot the DNL leaves some transitions closer together than the steps bench's
-2 uA cases, which then read the neighbouring code. The one wrong code at tt, 58.25 uA after a 0 uA conversion, is
-at the edge with the earlier comparator as well (signoff/pending). The input mirror settles in 61 ns at ss_hot after
+2 uA cases, which then read the neighbouring code. The one wrong code at tt, 58.25 uA after a 0 uA conversion, comes
+from the DAC's 48 uA step at the start of the fine phase (R36), and a replay reads it wrong with the earlier
+comparator as well (signoff/pending). The input mirror settles in 61 ns at ss_hot after
 52 to 0 uA, against its own 35 ns row. Three forms of a driven gate line
 for the input mirror were built or reviewed on its block decks. The one that settled in time (30 to 33 ns at the slow
 corners) let its sense current into the input node and moved the standing current by up to 3.3 uA, and the two that
 kept it exact took 100 ns or more after a large step, so the plain diode stays (doc/design_review.rst, R40, D1 to D5
 and R41).
 
-The mismatch of each block, from its own bench with 8 samples at tt, is in doc/sigma_table.md, which was run before the coarse row had its own comparator sizing. The input mirror's
-coarse copies and the residue mirror's copies are over their budgets. The crossings of the specification's ranges
+The mismatch of each block, from its own bench with 8 samples at tt, is in doc/sigma_table.md. The input mirror's
+coarse copies, the residue mirror's copies and both comparators are over their budgets. pq_coarse_cmp's threshold
+sigma is 0.47 uA against 0.15 uA, and the three samples that set it also draw 27 uA of static current against 25 uA,
+because the class-AB battery of the output pair is a copied current times 590 kohm (doc/design_review.rst, C4). The crossings of the specification's ranges
 are recorded in doc/crossings.md, and the linearity bench at a ramp four times slower in doc/slow_ramp.md (the
 static thresholds move by 0.033 LSB at most).
 
@@ -111,8 +114,8 @@ thresholds at tt on nominal devices (doc/slow_ramp.md, 0.064 uA/ns, commit 46cc4
 
 Within the ramp's resolution the coarse transitions (4, 8, 12) agree. The fine transitions of the upper segments
 lie 0.9 to 1.5 uA above their static values, which leaves little margin for the steps bench's 2 uA cases there. The
-cause is not established. One candidate is the reference bank's IREF node, which the model bench sees kicked when the
-DAC leaves DUMP and which recovers over a few hundred ns (doc/model.md). That has not been shown to move the codes.
+DAC's 32 or 48 uA step at the start of the fine phase makes the residue copies undershoot, and a fine comparator
+that was right before it can turn and not come back before the fine edge (doc/design_review.rst, R36).
 
 The steps bench judges each conversion at speed against static thresholds that it measures itself, with the DAC
 forced and slow ramps, at the trim of pq_ctrl's trial sequence on the static deck. The converter's own calibration

@@ -132,6 +132,44 @@ took 268 CPU-minutes. In 8 mismatch samples at tt its standing current spread fr
 lay outside 0.5 uA. The fine row's X node is light, and the fine comparators met their decision time as they were,
 so they keep pq_cmp unchanged.
 
+## Corner figures after the coarse row's own sizing
+
+In the whole run of e33234f three corner figures that the runs of 7325f44 and d993078 had met moved past their
+limits: DNL 0.507 LSB at ss_cold (0.4998 before), INL 0.69 LSB at ff_cold (0.59) and one wrong code at 10 MS/s at
+tt. The comparator sizing does not move them on nominal devices. The linearity bench without mismatch, run on
+9fa148e and on d0aedf3 (pq_cmp on the coarse row), gives -0.31, -0.26 and -0.34 LSB against -0.30, -0.25 and
+-0.33 LSB at the three coarse boundaries at ss_cold, and 0.17, 0.09 and -0.09 against 0.16, 0.08 and -0.08 LSB at
+ff_cold. A ramp four times slower moves the ss_cold figures by 0.04 LSB at most. At ss_cold the nominal circuit
+already sits 0.34 LSB from zero at a coarse boundary, because the residue copy runs low with RES 231 mV from the X
+level (R14), so a mismatch sample has 0.16 LSB left. The new netlist draws other samples, and one of them used it up.
+
+At ff_cold the comparators' own spread matters more than the sigma table (tt) shows. Over 16 stand-alone samples
+(two 3 uA ramps at 2 uA/us, seeds 1 to 4, four instances each) the threshold sigma is 0.45 uA for pq_cmp and
+0.32 uA for pq_coarse_cmp, whose 16th sample tripped only on a wider ramp, at -2.2 uA. At ss_cold the same measure
+gives 0.23 and 0.15 uA. The offset follows the output pair's standing current, which runs in weak inversion and
+rises from 1.64 uA per device at tt to 2.38 uA at ff_cold in pq_coarse_cmp (1.06 and 1.51 uA in pq_cmp), while
+it falls to 0.57 uA at ss_cold. The operating point of the -2.2 uA sample at its trip shows the tail. Its battery
+sink MNS carries 1.02 uA against the replica's 1.21 uA, so the battery across XRB is 0.55 V instead of about
+0.65 V, and the output pair stands at 7.3 uA per device, against 1.35 uA in a neighbouring sample. The battery is a
+copied current times 590 kohm, so a copy error of the short replica devices (l = 0.2 um) becomes a gate-spread
+error of a tenth of a volt, which the weak-inversion output pair turns into a multiple of its standing current.
+The threshold offset is that current times the mismatch of the output devices and their Z copies. pq_cmp has the
+same replica and battery. A battery whose voltage does not scale with a copied current would cut the tail in both
+rows. It has not been built.
+
+The wrong code at tt (58.25 uA after 0 uA, nominal devices) is R36. A replay of that conversion on 9fa148e reads
+13, as a replay on d0aedf3 did. After the 0 uA conversion the DAC steps from 0 to 48 uA at the start of the fine phase, and
+XF2, which sat at 0.71 V while F2 sank 50 uA, swings through the Y level to 0.40 V. F2 turns low 12 ns after the
+step and has not come back when the fine edge registers it, while XF2 climbs back at 8 mV/ns, so the residue is
+above F2's threshold again by then.
+
+inmirror_settling moved from 54.1 to 60.9 ns at ss_hot, although the mirror did not change. With pq_cmp on the coarse
+row, the step from 52 to 0 uA lifted the coarse X nodes to 0.92 V, the third coarse reference lost up to half its
+current for about 40 ns, and the bank's standing-bias output to the mirror fell from 8.0 to 7.3 uA with it. That
+dip pulled the diode node down faster and let the copies undershoot by 0.1 uA. pq_coarse_cmp holds X below 0.82 V,
+the bias dips no lower than 7.85 uA, and the bench now times the plain diode's own tail (scratch reruns of the
+inmirror bench at ss_hot on 9fa148e and d0aedf3).
+
 ## Power bench stopped on its time step
 
 With the coarse row's own sizing, the power bench at tt stopped at 3.91 us, inside its measuring window, with the

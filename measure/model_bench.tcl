@@ -234,12 +234,67 @@ proc slow_trip {run trim center} {
     return [format "f1_slow %.5f %.5f" $net_rise $net_fall]
 }
 
-# Decision of F1 after the worst overload that a conversion leaves it (+66 uA), for overdrives aimed
-# at 1, 2 and 4 uA. The DAC is held at full code, so that its residue is static, and the inputs come
-# from a line through F1's net current at the two code 3 operating points. A bench source on
-# XF1 carries the overload for 100 ns and steps off in 0.2 ns, while the copy and the reference stay
-# on the node. The delay runs from the middle of that step to OUTF1 at VDD/2, and the overdrive is
-# the net current out of X 40 to 49 ns after it.
+# Decision delays after an overload, one case {input overload} every 160 ns with the DAC held at
+# 'code'. The bench source 'source' on the comparator's X node carries the overload (uA, in the
+# source's own direction) for 100 ns and steps off in 0.2 ns, while the copy and the reference stay
+# on the node. The delay runs from the middle of that step to OUT at VDD/2, and the overdrive is the
+# net current 40 to 49 ns after it, counted positive on the side that OUT moves to.
+proc step_delays {run trim code source name into out_of edge cases} {
+    set out out$name
+    set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
+    set period 160.0
+    set overload {}
+    set edges {}
+    set index 0
+    foreach case $cases {
+        lassign $case input level
+        set level [format %.4fu $level]
+        set edge_time [expr {$index * $period + 100.0}]
+        lappend edges $edge_time
+        if {$index > 0} {
+            lappend overload [format %.3fn [expr {$edge_time - 100.0}]] 0 [format %.3fn [expr {$edge_time - 99.8}]] $level
+        } else {
+            lappend overload 0 $level
+        }
+        lappend overload [format %.3fn $edge_time] $level [format %.3fn [expr {$edge_time + 0.2}]] 0
+        incr index
+    }
+    set commands [list [staircase iin [lmap case $cases {format %.4f [lindex $case 0]}] $period 1.0 u] \
+        "alter @$source\[pwl\] = \[ [join $overload] \]"]
+    lappend commands {*}[controls [list [list $code $trim 0]] 1.0]
+    lappend commands "tran 0.1n [format %.1fn [expr {[llength $cases] * $period}]]"
+    set names {}
+    set index 0
+    foreach edge_time $edges {
+        lappend commands "meas tran h$index find v($out) at=[expr {$edge_time - 1}]n" \
+            "meas tran d$index when v($out)=$::half $edge=1 from=${edge_time}n to=[expr {$edge_time + 50}]n" \
+            "meas tran x$index avg i($into) from=[expr {$edge_time + 40}]n to=[expr {$edge_time + 49}]n" \
+            "meas tran r$index avg i($out_of) from=[expr {$edge_time + 40}]n to=[expr {$edge_time + 49}]n"
+        lappend names h$index d$index x$index r$index
+        incr index
+    }
+    set values [ask_values $run $commands $names]
+    pq_ngspice::ask $run [list "alter @$source\[pwl\] = \[ 0 0 1n 0 \]"]
+
+    set lines [list [join $pq_model::delay_columns " "]]
+    set index 0
+    foreach edge_time $edges {
+        set before [dict get $values h$index]
+        if {$edge eq "rise" ? $before > $::half : $before < $::half} {
+            error "[string toupper $out] is not [expr {$edge eq "rise" ? "low" : "high"}] under the overload\
+                before the step at $edge_time ns"
+        }
+        set overdrive [expr {$sign * ([dict get $values x$index] - [dict get $values r$index]) * 1e6}]
+        set delay [expr {[dict get $values d$index] * 1e9 - $edge_time - 0.1}]
+        lappend lines [format "%.5f %.4f" $overdrive $delay]
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# F1 after the worst overload that a conversion leaves it (+66 uA), for overdrives aimed at 1, 2
+# and 4 uA. The DAC is held at full code, so that its residue is static, and the inputs come from a
+# line through F1's net current at the two code 3 operating points.
 proc decision_delays {run trim points} {
     set rows [lmap row $points {expr {[dict get $row code] == 3 && [dict get $row calsel] < 0.5 ? $row : [continue]}}]
     lassign [pq_model::fit [pq_model::column $rows iin_ua] \
@@ -247,50 +302,27 @@ proc decision_delays {run trim points} {
     if {$slope <= 0} {
         error "F1's net current does not rise with the input at code 3"
     }
-    set inputs [lmap overdrive {1 2 4} {expr {(-$overdrive - $intercept) / $slope}}]
+    set cases [lmap overdrive {1 2 4} {list [expr {(-$overdrive - $intercept) / $slope}] 66}]
+    return [step_delays $run $trim 3 istep f1 vmxf1 vmrf1 fall $cases]
+}
 
-    set period 160.0
-    set overload {}
-    set edges {}
-    set index 0
-    foreach input $inputs {
-        set edge [expr {$index * $period + 100.0}]
-        lappend edges $edge
-        if {$index > 0} {
-            lappend overload [format %.3fn [expr {$edge - 100.0}]] 0 [format %.3fn [expr {$edge - 99.8}]] 66u
-        }
-        lappend overload [format %.3fn $edge] 66u [format %.3fn [expr {$edge + 0.2}]] 0
-        incr index
+# C2 after the worst overload that a conversion leaves a coarse X node, the net current sunk there
+# at 64 uA of input, for overdrives aimed at 1, 2 and 4 uA. The DAC is on DUMP, as in the coarse
+# phase. The inputs and the sink come from a line through C2's net current at DAC codes 1 and 2,
+# whose inputs (18 to 46 uA) bracket its trip, and the sink makes up the difference between the
+# net current at the case's input and at 64 uA.
+proc coarse_delays {run trim points} {
+    set rows [lmap row $points {expr {[dict get $row code] in {1 2} && [dict get $row calsel] < 0.5 ? $row : [continue]}}]
+    lassign [pq_model::fit [pq_model::column $rows iin_ua] \
+        [lmap row $rows {expr {[dict get $row rc2] - [dict get $row oc2]}}] "C2 net current at codes 1 and 2"] slope intercept
+    if {$slope >= 0} {
+        error "C2's net current does not fall with the input at codes 1 and 2"
     }
-    set commands [list [staircase iin [lmap value $inputs {format %.4f $value}] $period 1.0 u] \
-        "alter @istep\[pwl\] = \[ 0 66u [join $overload] \]"]
-    lappend commands {*}[controls [list [list 3 $trim 0]] 1.0]
-    lappend commands "tran 0.1n [format %.1fn [expr {[llength $inputs] * $period}]]"
-    set names {}
-    set index 0
-    foreach edge $edges {
-        lappend commands "meas tran h$index find v(outf1) at=[expr {$edge - 1}]n" \
-            "meas tran d$index when v(outf1)=$::half fall=1 from=${edge}n to=[expr {$edge + 50}]n" \
-            "meas tran x$index avg i(vmxf1) from=[expr {$edge + 40}]n to=[expr {$edge + 49}]n" \
-            "meas tran r$index avg i(vmrf1) from=[expr {$edge + 40}]n to=[expr {$edge + 49}]n"
-        lappend names h$index d$index x$index r$index
-        incr index
-    }
-    set values [ask_values $run $commands $names]
-    pq_ngspice::ask $run [list "alter @istep\[pwl\] = \[ 0 0 1n 0 \]"]
-
-    set lines [list [join $pq_model::delay_columns " "]]
-    set index 0
-    foreach edge $edges {
-        if {[dict get $values h$index] < $::half} {
-            error "F1 is not high under the overload before the step at $edge ns"
-        }
-        set overdrive [expr {([dict get $values r$index] - [dict get $values x$index]) * 1e6}]
-        set delay [expr {[dict get $values d$index] * 1e9 - $edge - 0.1}]
-        lappend lines [format "%.5f %.4f" $overdrive $delay]
-        incr index
-    }
-    return [join $lines \n]
+    set cases [lmap overdrive {1 2 4} {
+        set input [expr {($overdrive - $intercept) / $slope}]
+        list $input [expr {$slope * ($input - 64.0)}]
+    }]
+    return [step_delays $run $trim 0 istepc2 c2 vmrc2 vmoc2 rise $cases]
 }
 
 proc save_text {name text} {
@@ -313,6 +345,7 @@ if {[catch {
     lassign [ramp_trips $run $transistor_trim 0.032] trips center
     set trips_file [save_text model_trips.txt "$trips\n[slow_trip $run $transistor_trim $center]"]
     set delays_file [save_text model_delays.txt [decision_delays $run $transistor_trim $points]]
+    set coarse_file [save_text model_coarse_delays.txt [coarse_delays $run $transistor_trim $points]]
     pq_ngspice::stop $run
 } message]} {
     fail "block run: $message"

@@ -355,7 +355,8 @@ puts "settling_drift_ua = [format %.4f $drift]"
 if {[catch {
     set trips [pq_model::read_table $trips_file $pq_model::trip_columns comparator]
     set delays [pq_model::read_table $delays_file $pq_model::delay_columns]
-    lassign [pq_model::extract $points $trips $delays] parameters residuals
+    set coarse_delays [pq_model::read_table $coarse_file $pq_model::delay_columns]
+    lassign [pq_model::extract $points $trips $delays $coarse_delays] parameters residuals
 } message]} {
     fail "parameters: $message"
 }

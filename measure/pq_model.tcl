@@ -17,6 +17,7 @@ namespace eval pq_model {
         rm_gain_f1 rm_gain_f2 rm_gain_f3 rm_offset_f1_ua rm_offset_f2_ua rm_offset_f3_ua
         cmp_offset_c1_ua cmp_offset_c2_ua cmp_offset_c3_ua cmp_offset_f1_ua cmp_offset_f2_ua cmp_offset_f3_ua
         cmp_hysteresis_ua cmp_delay_t0_ns cmp_delay_q_ns_ua
+        cmp_coarse_delay_t0_ns cmp_coarse_delay_q_ns_ua
     }
 
     # Operating points: the bench input, the forced controls, and every block current in uA,
@@ -25,7 +26,7 @@ namespace eval pq_model {
     # Trip points: net current into X (uA) when OUT rises and when it falls, for each comparator
     # and for F1 in a slower ramp (f1_slow)
     variable trip_columns {comparator rise_ua fall_ua}
-    # Decision delay from the DAC step against the overdrive that follows it
+    # Decision delay after an overload against the overdrive that follows it, for F1 and for C2
     variable delay_columns {overdrive_ua delay_ns}
     variable comparators {c1 c2 c3 f1 f2 f3}
     variable transitions 15
@@ -118,9 +119,28 @@ proc pq_model::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# The 33 parameters from the operating points, the comparators' trip points and the decision delays.
-# Returns a dict of the parameters and one of the largest fit residuals, by fit.
-proc pq_model::extract {points trips delays} {
+# Least-squares fit of t0 + q / overdrive to a delay table. Returns t0, q and the largest residual.
+proc pq_model::delay_fit {delays what fit_name} {
+    foreach row $delays {
+        if {[dict get $row overdrive_ua] <= 0 || [dict get $row delay_ns] <= 0} {
+            error "$what: overdrive [dict get $row overdrive_ua] uA, delay [dict get $row delay_ns] ns"
+        }
+    }
+    set inverse [lmap value [column $delays overdrive_ua] {expr {1.0 / $value}}]
+    lassign [fit $inverse [column $delays delay_ns] $fit_name] charge t0 residual
+    if {$charge <= 0} {
+        error "$what: the decision does not slow down at smaller overdrive"
+    }
+    if {$t0 < 0} {
+        error "$what: t0 = [format %.4f $t0] ns, a negative delay at large overdrive"
+    }
+    return [list $t0 $charge $residual]
+}
+
+# The 35 parameters from the operating points, the comparators' trip points and the decision delays
+# of F1 (fine row) and C2 (coarse row). Returns a dict of the parameters and one of the largest fit
+# residuals, by fit.
+proc pq_model::extract {points trips delays coarse_delays} {
     variable comparators
     set normal {}
     set calibrating {}
@@ -222,20 +242,15 @@ proc pq_model::extract {points trips delays} {
     }
     dict set result cmp_hysteresis_ua $spread
 
-    # decision delay, t0 + q / overdrive
-    foreach row $delays {
-        if {[dict get $row overdrive_ua] <= 0 || [dict get $row delay_ns] <= 0} {
-            error "delays: overdrive [dict get $row overdrive_ua] uA, delay [dict get $row delay_ns] ns"
-        }
-    }
-    set inverse [lmap value [column $delays overdrive_ua] {expr {1.0 / $value}}]
-    lassign [fit $inverse [column $delays delay_ns] "decision delay"] charge t0 residual
-    if {$charge <= 0} {
-        error "delays: the decision does not slow down at smaller overdrive"
-    }
+    # decision delays, t0 + q / overdrive
+    lassign [delay_fit $delays delays "decision delay"] t0 charge residual
     dict set result cmp_delay_t0_ns $t0
     dict set result cmp_delay_q_ns_ua $charge
     dict set residuals delay_ns $residual
+    lassign [delay_fit $coarse_delays "coarse delays" "coarse decision delay"] t0 charge residual
+    dict set result cmp_coarse_delay_t0_ns $t0
+    dict set result cmp_coarse_delay_q_ns_ua $charge
+    dict set residuals coarse_delay_ns $residual
 
     return [list $result $residuals]
 }
@@ -380,26 +395,31 @@ proc pq_model::compare {model transistor {lsb 4.0}} {
 # The sweep's transitions against the static ones. A conversion trips past the static transition
 # by up to half the hysteresis, on the side its comparator comes from, and by the overdrive that
 # the comparator needs to decide in the time it gets (two phases for the coarse row, one for the
-# fine row), both referred to the input by the gain of its path. Returns {k sweep static allowed}
-# for every transition that lies further off, or that the sweep never reached.
+# fine row, each with its own row's delay), both referred to the input by the gain of its path.
+# Returns {k sweep static allowed} for every transition that lies further off, or that the sweep
+# never reached.
 proc pq_model::sweep_check {parameters static sweep step clock_mhz} {
     set phase [expr {500.0 / $clock_mhz}]
     set h [dict get $parameters cmp_hysteresis_ua]
-    set t0 [dict get $parameters cmp_delay_t0_ns]
-    set q [dict get $parameters cmp_delay_q_ns_ua]
     set misses {}
     set k 0
     foreach value $static swept $sweep {
         incr k
         if {$k % 4 == 0} {
+            set row coarse
             set time [expr {2.0 * $phase}]
             set gain [dict get $parameters copy_gain_c[expr {$k / 4}]]
+            set t0 [dict get $parameters cmp_coarse_delay_t0_ns]
+            set q [dict get $parameters cmp_coarse_delay_q_ns_ua]
         } else {
+            set row fine
             set time $phase
             set gain [expr {[dict get $parameters copy_gain_res] * [dict get $parameters rm_gain_f[expr {$k % 4}]]}]
+            set t0 [dict get $parameters cmp_delay_t0_ns]
+            set q [dict get $parameters cmp_delay_q_ns_ua]
         }
         if {$time <= $t0} {
-            error "a $clock_mhz MHz clock leaves the comparators [format %.2f $time] ns, less than t0 = $t0 ns"
+            error "a $clock_mhz MHz clock leaves the $row comparators [format %.2f $time] ns, less than t0 = $t0 ns"
         }
         set allowed [expr {$step + ($h / 2.0 + $q / ($time - $t0)) / $gain}]
         if {$swept eq "none" || abs($swept - $value) > $allowed} {

@@ -33,12 +33,14 @@ module pq_adc_model (
     real rm_gain_f1, rm_gain_f2, rm_gain_f3;
     real rm_offset_f1_ua, rm_offset_f2_ua, rm_offset_f3_ua;
 
-    // comparators: trip at a net current into X of offset, decide in t0 + q / overdrive
+    // comparators: trip at a net current into X of offset, decide in t0 + q / overdrive,
+    // with the fine row's t0 and q (cmp_delay_*) and the coarse row's own (cmp_coarse_delay_*)
     real cmp_offset_c1_ua, cmp_offset_c2_ua, cmp_offset_c3_ua;
     real cmp_offset_f1_ua, cmp_offset_f2_ua, cmp_offset_f3_ua;
     real cmp_hysteresis_ua, cmp_delay_t0_ns, cmp_delay_q_ns_ua;
+    real cmp_coarse_delay_t0_ns, cmp_coarse_delay_q_ns_ua;
 
-    localparam int PARAMETERS = 33;
+    localparam int PARAMETERS = 35;
 
     // nominal values
     initial begin
@@ -53,6 +55,7 @@ module pq_adc_model (
         cmp_offset_c1_ua = 0.0;  cmp_offset_c2_ua = 0.0;  cmp_offset_c3_ua = 0.0;
         cmp_offset_f1_ua = 0.0;  cmp_offset_f2_ua = 0.0;  cmp_offset_f3_ua = 0.0;
         cmp_hysteresis_ua = 0.1;  cmp_delay_t0_ns = 3.0;  cmp_delay_q_ns_ua = 4.0;
+        cmp_coarse_delay_t0_ns = 3.0;  cmp_coarse_delay_q_ns_ua = 4.0;
         load_parameters();
     end
 
@@ -120,6 +123,8 @@ module pq_adc_model (
         else if (name == "cmp_hysteresis_ua") begin cmp_hysteresis_ua = value; index = 30; end
         else if (name == "cmp_delay_t0_ns") begin cmp_delay_t0_ns = value; index = 31; end
         else if (name == "cmp_delay_q_ns_ua") begin cmp_delay_q_ns_ua = value; index = 32; end
+        else if (name == "cmp_coarse_delay_t0_ns") begin cmp_coarse_delay_t0_ns = value; index = 33; end
+        else if (name == "cmp_coarse_delay_q_ns_ua") begin cmp_coarse_delay_q_ns_ua = value; index = 34; end
         else $fatal(1, "pq_adc_model: unknown parameter %s", name);
     endtask
 
@@ -162,11 +167,11 @@ module pq_adc_model (
 
     // comparators, in the sign of pq_cmp (OUT high for net current into X above the trip point)
     pq_cmp_model coarse1 (.net_ua(net_c1_ua), .hysteresis_ua(cmp_hysteresis_ua),
-        .delay_t0_ns(cmp_delay_t0_ns), .delay_q_ns_ua(cmp_delay_q_ns_ua), .out(out_coarse[0]));
+        .delay_t0_ns(cmp_coarse_delay_t0_ns), .delay_q_ns_ua(cmp_coarse_delay_q_ns_ua), .out(out_coarse[0]));
     pq_cmp_model coarse2 (.net_ua(net_c2_ua), .hysteresis_ua(cmp_hysteresis_ua),
-        .delay_t0_ns(cmp_delay_t0_ns), .delay_q_ns_ua(cmp_delay_q_ns_ua), .out(out_coarse[1]));
+        .delay_t0_ns(cmp_coarse_delay_t0_ns), .delay_q_ns_ua(cmp_coarse_delay_q_ns_ua), .out(out_coarse[1]));
     pq_cmp_model coarse3 (.net_ua(net_c3_ua), .hysteresis_ua(cmp_hysteresis_ua),
-        .delay_t0_ns(cmp_delay_t0_ns), .delay_q_ns_ua(cmp_delay_q_ns_ua), .out(out_coarse[2]));
+        .delay_t0_ns(cmp_coarse_delay_t0_ns), .delay_q_ns_ua(cmp_coarse_delay_q_ns_ua), .out(out_coarse[2]));
     pq_cmp_model fine1 (.net_ua(net_f1_ua), .hysteresis_ua(cmp_hysteresis_ua),
         .delay_t0_ns(cmp_delay_t0_ns), .delay_q_ns_ua(cmp_delay_q_ns_ua), .out(out_fine[0]));
     pq_cmp_model fine2 (.net_ua(net_f2_ua), .hysteresis_ua(cmp_hysteresis_ua),

@@ -23,8 +23,8 @@ proc delays {name} {
     return [pq_model::read_table [case $name] $pq_model::delay_columns]
 }
 
-proc extract_case {points trips delays} {
-    lindex [pq_model::extract [points $points] [trips $trips] [delays $delays]] 0
+proc extract_case {points trips delays {coarse coarse_delays_good.txt}} {
+    lindex [pq_model::extract [points $points] [trips $trips] [delays $delays] [delays $coarse]] 0
 }
 
 proc read_text {path} {
@@ -83,10 +83,17 @@ test extract-6 {decision delay fit t0 + q / overdrive} -body {
     near [extract_case points_good.txt trips_good.txt delays_good.txt] {cmp_delay_t0_ns 3.0 cmp_delay_q_ns_ua 4.0}
 } -result {}
 
-test extract-7 {all 33 parameters, and exact fits leave no residual} -body {
-    lassign [pq_model::extract [points points_good.txt] [trips trips_good.txt] [delays delays_good.txt]] parameters residuals
+test extract-7 {all 35 parameters, and exact fits leave no residual} -body {
+    lassign [pq_model::extract [points points_good.txt] [trips trips_good.txt] [delays delays_good.txt] \
+        [delays coarse_delays_good.txt]] parameters residuals
     list [llength [dict keys $parameters]] [expr {[tcl::mathfunc::max {*}[dict values $residuals]] < 1e-5}]
-} -result {33 1}
+} -result {35 1}
+
+test extract-8 {the coarse row's delay from its own table, the fine row's from F1's} -body {
+    near [extract_case points_good.txt trips_good.txt delays_good.txt] {
+        cmp_coarse_delay_t0_ns 8.0 cmp_coarse_delay_q_ns_ua 9.4 cmp_delay_t0_ns 3.0 cmp_delay_q_ns_ua 4.0
+    }
+} -result {}
 
 # inputs that must fail
 test extract-bad-1 {a garbled current} -body {
@@ -129,6 +136,26 @@ test extract-bad-10 {an empty table} -body {
     pq_model::parse_table "# nothing\noverdrive_ua delay_ns\n" $pq_model::delay_columns
 } -returnCodes error -result {input: no rows}
 
+test extract-bad-11 {a garbled coarse delay} -body {
+    delays coarse_delays_garbled.txt
+} -returnCodes error -match glob -result {*coarse_delays_garbled.txt:4: delay_ns "12,7" is not a finite number}
+
+test extract-bad-12 {no coarse delay table} -body {
+    extract_case points_good.txt trips_good.txt delays_good.txt coarse_delays_missing.txt
+} -returnCodes error -match glob -result {couldn't open "*coarse_delays_missing.txt"*}
+
+test extract-bad-13 {no coarse delay rows} -body {
+    pq_model::extract [points points_good.txt] [trips trips_good.txt] [delays delays_good.txt] {}
+} -returnCodes error -result {coarse decision delay: needs at least two different x values, got 0 point(s)}
+
+test extract-bad-14 {a coarse delay that grows with the overdrive} -body {
+    extract_case points_good.txt trips_good.txt delays_good.txt delays_rising.txt
+} -returnCodes error -result {coarse delays: the decision does not slow down at smaller overdrive}
+
+test extract-bad-15 {a coarse fit with a negative t0} -body {
+    extract_case points_good.txt trips_good.txt delays_good.txt coarse_delays_negative_t0.txt
+} -returnCodes error -result {coarse delays: t0 = -1.0000 ns, a negative delay at large overdrive}
+
 # fit
 test fit-1 {slope, intercept and largest residual} -body {
     lmap value [pq_model::fit {0 1 2 3} {1 3 5 8}] {format %.4f $value}
@@ -143,12 +170,12 @@ test params-1 {round trip through the file format} -body {
     set parameters [pq_model::read_parameters [case params_good.txt]]
     set again [pq_model::parse_parameters [pq_model::format_parameters $parameters]]
     list [dict size $again] [dict get $again ical_ua] [dict get $again cmp_delay_q_ns_ua]
-} -result {33 52.24 4.0}
+} -result {35 52.24 4.0}
 
 test params-2 {format_parameters writes the model's order} -body {
     set lines [split [pq_model::format_parameters [pq_model::read_parameters [case params_good.txt]]] \n]
     list [lindex $lines 0] [lindex $lines end]
-} -result {{copy_gain_c1 = 1.000000} {cmp_delay_q_ns_ua = 4.000000}}
+} -result {{copy_gain_c1 = 1.000000} {cmp_coarse_delay_q_ns_ua = 4.000000}}
 
 test params-bad-1 {a missing parameter} -body {
     pq_model::read_parameters [case params_missing.txt]
@@ -238,7 +265,22 @@ test sweep-3 {a transition that the sweep never reached} -body {
 test sweep-bad-1 {a clock that leaves the comparators less than t0} -body {
     set parameters [pq_model::read_parameters [case params_good.txt]]
     pq_model::sweep_check $parameters $ideal $ideal 0.01 200.0
-} -returnCodes error -match glob -result {a 200.0 MHz clock leaves the comparators 2.50 ns*}
+} -returnCodes error -match glob -result {a 200.0 MHz clock leaves the fine comparators 2.50 ns*}
+
+test sweep-4 {the coarse row's allowed distance takes its own delay} -body {
+    # coarse row at 2 MHz: 500 ns, 0.01 + (0.05 + 8 / 495) / 1 = 0.076162 uA
+    set parameters [pq_model::read_parameters [case params_good.txt]]
+    dict set parameters cmp_coarse_delay_t0_ns 5.0
+    dict set parameters cmp_coarse_delay_q_ns_ua 8.0
+    set sweep [lreplace $ideal 3 3 16.08]
+    lmap value [lindex [pq_model::sweep_check $parameters $ideal $sweep 0.01 2.0] 0] {format %.6f $value}
+} -result {4.000000 16.080000 16.000000 0.076162}
+
+test sweep-bad-2 {a clock that leaves the coarse row less than its own t0} -body {
+    set parameters [pq_model::read_parameters [case params_good.txt]]
+    dict set parameters cmp_coarse_delay_t0_ns 12.0
+    pq_model::sweep_check $parameters $ideal $ideal 0.01 100.0
+} -returnCodes error -result {a 100.0 MHz clock leaves the coarse comparators 10.00 ns, less than t0 = 12.0 ns}
 
 # the model itself refuses an incomplete parameter file
 testConstraint icarus [expr {![catch {exec which iverilog vvp}]}]
@@ -250,7 +292,7 @@ test icarus-1 {pq_adc_model stops on a missing parameter} -constraints icarus -b
         [file join $root model pq_adc_model.sv] [file join $root rtl pq_ctrl.sv]
     set code [catch {exec vvp -n $image +pq_params=[case params_missing.txt] +points=11} output]
     file delete $image
-    list $code [string match "*gives 32 of the 33 parameters*" $output]
+    list $code [string match "*gives 34 of the 35 parameters*" $output]
 } -result {1 1}
 
 cleanupTests

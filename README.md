@@ -127,7 +127,7 @@ not comparator hysteresis.
 
 The real-number model (model/pq_adc_model.sv) writes the analog part as the linear equations of its blocks around
 the same pq_ctrl, with comparators that trip with hysteresis and decide in a time that falls with the overdrive. The
-model bench takes its 33 parameters from block simulations at the corner it runs and compares the model's 15
+model bench takes its 35 parameters from block simulations at the corner it runs and compares the model's 15
 transitions with the transistors' static ones. The bench, its parameters and the long records (the transfer over
 10,001 inputs at every corner, and calibration over a sweep of the DAC gain) are described in doc/model.md. Away
 from tt the model's single line for the residue copy cannot follow the copy's level error (1.7 LSB against the

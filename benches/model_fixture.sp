@@ -55,8 +55,8 @@ Vmrc2 rc2 xc2 0
 Vmoc2 xc2 oc2 0
 Vmrc3 rc3 xc3 0
 Vmoc3 xc3 oc3 0
-* The coarse decision delay run sinks an overload from XC2 here. It is zero otherwise.
-Istepc2 xc2 0 pwl(0 0 1u 0)
+* The coarse decision delay run sinks an overload from XC3 here. It is zero otherwise.
+Istepc3 xc3 0 pwl(0 0 1u 0)
 
 * coarse row and residue DAC, the DAC current into RES through its own ammeter
 XCORE vdd 0 xc1 xc2 xc3 outc1 outc2 outc3 ibc1 ibc2 ibc3

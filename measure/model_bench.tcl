@@ -306,23 +306,23 @@ proc decision_delays {run trim points} {
     return [step_delays $run $trim 3 istep f1 vmxf1 vmrf1 fall $cases]
 }
 
-# C2 after the worst overload that a conversion leaves a coarse X node, the net current sunk there
-# at 64 uA of input, for overdrives aimed at 1, 2 and 4 uA. The DAC is on DUMP, as in the coarse
-# phase. The inputs and the sink come from a line through C2's net current at DAC codes 1 and 2,
-# whose inputs (18 to 46 uA) bracket its trip, and the sink makes up the difference between the
-# net current at the case's input and at 64 uA.
+# C3, the slowest of the coarse row, after the overload that 64 uA of input leaves on its X node,
+# for overdrives aimed at 1, 2 and 4 uA. The DAC is on DUMP, as in the coarse phase. The inputs
+# and the sink come from a line through C3's net current at DAC codes 2 and 3, whose inputs (34 to
+# 62 uA) bracket its trip, and the sink makes up the difference between the net current at the
+# case's input and at 64 uA.
 proc coarse_delays {run trim points} {
-    set rows [lmap row $points {expr {[dict get $row code] in {1 2} && [dict get $row calsel] < 0.5 ? $row : [continue]}}]
+    set rows [lmap row $points {expr {[dict get $row code] in {2 3} && [dict get $row calsel] < 0.5 ? $row : [continue]}}]
     lassign [pq_model::fit [pq_model::column $rows iin_ua] \
-        [lmap row $rows {expr {[dict get $row rc2] - [dict get $row oc2]}}] "C2 net current at codes 1 and 2"] slope intercept
+        [lmap row $rows {expr {[dict get $row rc3] - [dict get $row oc3]}}] "C3 net current at codes 2 and 3"] slope intercept
     if {$slope >= 0} {
-        error "C2's net current does not fall with the input at codes 1 and 2"
+        error "C3's net current does not fall with the input at codes 2 and 3"
     }
     set cases [lmap overdrive {1 2 4} {
         set input [expr {($overdrive - $intercept) / $slope}]
         list $input [expr {$slope * ($input - 64.0)}]
     }]
-    return [step_delays $run $trim 0 istepc2 c2 vmrc2 vmoc2 rise $cases]
+    return [step_delays $run $trim 0 istepc3 c3 vmrc3 vmoc3 rise $cases]
 }
 
 proc save_text {name text} {

@@ -26,7 +26,7 @@ namespace eval pq_model {
     # Trip points: net current into X (uA) when OUT rises and when it falls, for each comparator
     # and for F1 in a slower ramp (f1_slow)
     variable trip_columns {comparator rise_ua fall_ua}
-    # Decision delay after an overload against the overdrive that follows it, for F1 and for C2
+    # Decision delay after an overload against the overdrive that follows it, for F1 and for C3
     variable delay_columns {overdrive_ua delay_ns}
     variable comparators {c1 c2 c3 f1 f2 f3}
     variable transitions 15
@@ -138,7 +138,7 @@ proc pq_model::delay_fit {delays what fit_name} {
 }
 
 # The 35 parameters from the operating points, the comparators' trip points and the decision delays
-# of F1 (fine row) and C2 (coarse row). Returns a dict of the parameters and one of the largest fit
+# of F1 (fine row) and C3 (coarse row). Returns a dict of the parameters and one of the largest fit
 # residuals, by fit.
 proc pq_model::extract {points trips delays coarse_delays} {
     variable comparators

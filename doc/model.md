@@ -25,9 +25,7 @@ to try other DAC gains.
 The rows have separate delays because the coarse row has its own sizing (pq_coarse_cmp) and decides more slowly than
 pq_cmp. At the slow corners the comparator bench gives 12.7 to 12.8 ns for 2 uA past the trip point on the coarse X
 nodes, against 7.6 to 8.2 ns for F1. The fine delay is fitted on F1 and used for F1 to F3, and the coarse delay is
-fitted on C2 and used for C1 to C3. Note that C2 is not the slowest of its row. In the whole run of 9fa148e C3 took
-12.7 and 12.8 ns after 64 uA at ss_hot and ss_cold, against 11.3 and 10.2 ns for C2, so a delay fitted on C2 is 1.4 to
-2.5 ns short for C3 at those corners.
+fitted on C3, the slowest of its row, and used for C1 to C3.
 
 ## The model bench
 
@@ -51,7 +49,7 @@ between two blocks, so every block drives its real next stage. It gives the para
 | comparator offsets | mean of the net current into X at the rising and the falling trip of one ramp at DAC code 0, 0 to 53 uA and back, at 0.032 uA/ns within 3 uA of each trip |
 | hysteresis | spread of F1's two trip points in a ramp at 0.002 uA/ns, 0.6 uA either side of its trip |
 | fine decision delay | fit of t0 + q / overdrive to F1's delay for overdrives of about 0.6, 1.7 and 3.6 uA, each after 100 ns of a +66 uA overload that a bench source on XF1 steps off in 0.2 ns |
-| coarse decision delay | the same fit to C2's delay with the DAC on DUMP, for overdrives of about 1.2, 2.2 and 4.2 uA, each after 100 ns in which a bench source on XC2 sinks enough to hold the node's net current at its value for 64 uA of input (about -32 uA) and then steps off in 0.2 ns |
+| coarse decision delay | the same fit to C3's delay with the DAC on DUMP, for overdrives of about 1.2, 2.2 and 4.2 uA, each after 100 ns in which a bench source on XC3 sinks enough to hold the node's net current at its value for 64 uA of input (about -16 uA) and then steps off in 0.2 ns |
 
 Each operating point is taken from a fresh operating point and 60 ns of transient rather than from a staircase. When
 the DAC leaves DUMP, the bank's IREF node is kicked and takes several hundred ns to settle again, and the DAC current
@@ -59,7 +57,7 @@ and the fine references move with it, by more than 1 uA at first for the DAC. A 
 recover. The bench does not print this recovery.
 
 The bench writes the points, trips and delays as tables in its run folder (model_points.txt, model_trips.txt,
-model_delays.txt for F1 and model_coarse_delays.txt for C2), and measure/pq_model.tcl turns them into
+model_delays.txt for F1 and model_coarse_delays.txt for C3), and measure/pq_model.tcl turns them into
 model_params.txt. It then compiles the model with pq_ctrl and model/pq_model_transfer_tb.sv in Icarus and runs it with
 that file: reset, calibration, the 15 transitions, and a sweep from 0 to 66 uA in 0.01 uA steps at a 2 MHz clock. A
 swept transition may lie off its static one by one step, half the hysteresis (on the side the comparator comes from)
@@ -82,9 +80,9 @@ model_agreement still holds with the fault (0.064 LSB), because the model measur
 
 From the model bench at tt (`signoff sim signoff/posquant.toml model --corner tt` at commit e33234f, schematic blocks,
 extracted core, nominal devices). Both calibrations found trim 12, and the model's gain error after trim is 0.029 LSB.
-The two coarse delay parameters are newer than that run and come from the same bench at commit 5b058d7, which gave
-every other value in this section unchanged. C2 decided in 7.92, 7.49 and 6.86 ns at 1.16, 2.18 and 4.19 uA, and F1
-in 6.89, 6.79 and 6.62 ns at 0.62, 1.73 and 3.61 uA.
+The two coarse delay parameters are newer than that run and come from the same bench on the tree that adds them,
+which gave every other value in this section unchanged. C3 decided in 10.83, 9.84 and 8.59 ns at 1.22, 2.22 and
+4.22 uA, and F1 in 6.89, 6.79 and 6.62 ns at 0.62, 1.73 and 3.61 uA.
 
 | Parameter | Value | Parameter | Value | Parameter | Value |
 |---|---|---|---|---|---|
@@ -99,8 +97,8 @@ in 6.89, 6.79 and 6.62 ns at 0.62, 1.73 and 3.61 uA.
 | cmp_hysteresis_ua | 0.0788 | dac_unit_per_trim_ua | 0.15252 | cmp_offset_c3_ua | 0.1291 |
 | cmp_delay_t0_ns | 6.621 | dac_b3_ratio | 2.00029 | cmp_offset_f1_ua | 0.0922 |
 | cmp_delay_q_ns_ua | 0.1749 | | | cmp_offset_f2_ua | 0.0877 |
-| cmp_coarse_delay_t0_ns | 6.574 | | | cmp_offset_f3_ua | 0.0852 |
-| cmp_coarse_delay_q_ns_ua | 1.635 | | | | |
+| cmp_coarse_delay_t0_ns | 7.887 | | | cmp_offset_f3_ua | 0.0852 |
+| cmp_coarse_delay_q_ns_ua | 3.718 | | | | |
 
 | Transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

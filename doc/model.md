@@ -80,7 +80,7 @@ model_agreement still holds with the fault (0.064 LSB), because the model measur
 
 From the model bench at tt (`signoff sim signoff/posquant.toml model --corner tt` at commit e33234f, schematic blocks,
 extracted core, nominal devices). Both calibrations found trim 12, and the model's gain error after trim is 0.029 LSB.
-The two coarse delay parameters are newer than that run and come from the same bench on the tree that adds them,
+The two coarse delay parameters are newer than that run and come from the same bench at commit e0c7ea5,
 which gave every other value in this section unchanged. C3 decided in 10.83, 9.84 and 8.59 ns at 1.22, 2.22 and
 4.22 uA, and F1 in 6.89, 6.79 and 6.62 ns at 0.62, 1.73 and 3.61 uA.
 

@@ -558,9 +558,9 @@ specification and a description of the change with its sizes and bench figures (
        brought it from 0.35 to 0.21 uA at tt but slowed the drawn core's decision to 15.5 ns. At
        ff_cold, 16 later samples gave 0.32 uA (and one at -2.2 uA) for pq_coarse_cmp and 0.45 uA for
        pq_cmp. The 32-sample figures left out samples that did not trip within their 1 uA ramps (3 and 9
-       of 32 at ff_cold). The -2.2 uA sample has its battery current 16 % below the replica's and its
-       output pair at 7.3 uA, so the tail comes from the battery (a copied current times 590 kohm),
-       which pq_cmp shares. A fix belongs to both rows (doc/design_failures.md).
+       of 32 at ff_cold). The sigma table now gives 0.47 uA at tt. A degenerated battery cut the
+       static-current spread by two thirds but not the threshold sigma, which the output devices' copy
+       mismatch sets in both rows (doc/design_failures.md).
      - dnl and inl (linearity bench, 8 samples a corner); the sigma table (tt).
    * - C5
      - moderate

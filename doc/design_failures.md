@@ -143,23 +143,23 @@ ff_cold. A ramp four times slower moves the ss_cold figures by 0.04 LSB at most.
 already sits 0.34 LSB from zero at a coarse boundary, because the residue copy runs low with RES 231 mV from the X
 level (R14), so a mismatch sample has 0.16 LSB left. The new netlist draws other samples, and one of them used it up.
 
-At ff_cold the comparators' own spread matters more than the sigma table (tt) shows. Over 16 stand-alone samples
+The comparators' own spread is well above the plan's 0.15 uA, most of all at ff_cold. Over 16 stand-alone samples
 (two 3 uA ramps at 2 uA/us, seeds 1 to 4, four instances each) the threshold sigma is 0.45 uA for pq_cmp and
 0.32 uA for pq_coarse_cmp, whose 16th sample tripped only on a wider ramp, at -2.2 uA. At ss_cold the same measure
-gives 0.23 and 0.15 uA. The offset follows the output pair's standing current, which runs in weak inversion and
-rises from 1.64 uA per device at tt to 2.38 uA at ff_cold in pq_coarse_cmp (1.06 and 1.51 uA in pq_cmp), while
-it falls to 0.57 uA at ss_cold. The operating point of the -2.2 uA sample at its trip shows the tail. Its battery
-sink MNS carries 1.02 uA against the replica's 1.21 uA, so the battery across XRB is 0.55 V instead of about
-0.65 V, and the output pair stands at 7.3 uA per device, against 1.35 uA in a neighbouring sample. The battery is a
-copied current times 590 kohm, so a copy error of the short replica devices (l = 0.2 um) becomes a gate-spread
-error of a tenth of a volt, which the weak-inversion output pair turns into a multiple of its standing current.
-The threshold offset is that current times the mismatch of the output devices and their Z copies. pq_cmp has the
-same replica and battery. A battery whose voltage does not scale with a copied current would cut the tail in both
-rows. It has not been built.
+gives 0.23 and 0.15 uA. Across the corners the spread moves with the output pair's standing current, which runs
+in weak inversion and rises from 1.64 uA per device at tt to 2.38 uA at ff_cold in pq_coarse_cmp (1.06 and
+1.51 uA in pq_cmp), while it falls to 0.57 uA at ss_cold. The -2.2 uA sample draws 40 uA of static current, and at its trip its output pair stands at 7.3 uA per device against 1.35 uA in a neighbouring
+sample, because its battery sink MNS carries 16 % less than the replica. Source degeneration of the replica and
+the battery sink (120 kohm under MNR and MNS, XRR shortened to keep the replica current) was tried on stand-alone
+decks. Over 32 samples (6 uA ramps at 4 uA/us) it cut the spread of the static current from 3.2 to 1.1 uA at tt and from 8.7 to 2.9 uA at
+ff_cold, but the threshold sigma stayed at 0.41 uA at tt (0.39 uA without it) and was 0.70 uA at ff_cold (0.57 uA),
+so the battery does not set the offset. What is left is the mismatch between the output devices and their Z
+copies times the standing current, about 0.3 uA at tt by hand from the kit's mismatch coefficients. The
+degeneration was not taken. pq_cmp has the same output stage at two thirds of the standing current.
 
 The wrong code at tt (58.25 uA after 0 uA, nominal devices) is R36. A replay of that conversion on 9fa148e reads
-13, as a replay on d0aedf3 did. After the 0 uA conversion the DAC steps from 0 to 48 uA at the start of the fine phase, and
-XF2, which sat at 0.71 V while F2 sank 50 uA, swings through the Y level to 0.40 V. F2 turns low 12 ns after the
+13, as a replay on d0aedf3 did. After the 0 uA conversion the DAC steps from 0 to 48 uA at the start of the fine
+phase, and XF2, which sat at 0.71 V while F2 sank 50 uA, swings through the Y level to 0.40 V. F2 turns low 12 ns after the
 step and has not come back when the fine edge registers it, while XF2 climbs back at 8 mV/ns, so the residue is
 above F2's threshold again by then.
 

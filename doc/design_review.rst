@@ -559,8 +559,8 @@ specification and a description of the change with its sizes and bench figures (
        ff_cold, 16 later samples gave 0.32 uA (and one at -2.2 uA) for pq_coarse_cmp and 0.45 uA for
        pq_cmp. The 32-sample figures left out samples that did not trip within their 1 uA ramps (3 and 9
        of 32 at ff_cold). The sigma table now gives 0.47 uA at tt. A degenerated battery cut the
-       static-current spread by two thirds but not the threshold sigma, which the output devices' copy
-       mismatch sets in both rows (doc/design_failures.md).
+       static-current spread by two thirds but not the threshold sigma, which points to the output
+       devices' copy mismatch in both rows (doc/design_failures.md).
      - dnl and inl (linearity bench, 8 samples a corner); the sigma table (tt).
    * - C5
      - moderate

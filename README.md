@@ -99,8 +99,8 @@ and R41).
 
 The mismatch of each block, from its own bench with 8 samples at tt, is in doc/sigma_table.md. The input mirror's
 coarse copies, the residue mirror's copies and both comparators are over their budgets. pq_coarse_cmp's threshold
-sigma is 0.47 uA against 0.15 uA, set by the copy mismatch of its output devices times their standing current, and
-three of the 8 samples draw 27 uA of static current against 25 uA (doc/design_review.rst, C4). The crossings of the specification's ranges
+sigma is 0.47 uA against 0.15 uA, which the copy mismatch of its output devices times their standing current
+explains by hand, and three of the 8 samples draw 27 uA of static current against 25 uA (doc/design_review.rst, C4). The crossings of the specification's ranges
 are recorded in doc/crossings.md, and the linearity bench at a ramp four times slower in doc/slow_ramp.md (the
 static thresholds move by 0.033 LSB at most).
 

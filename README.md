@@ -21,14 +21,17 @@ subtraction lands on the fine thresholds, which keeps the codes monotonic across
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 9fa148e on a clean clone (`.ci/run`), which gave the
-same figure as the run of e33234f for every row but power, whose bench stopped there (doc/design_failures.md). The converter
+The figures below come from the whole sign-off runs of commits 9fa148e and 9d67454 on clean clones (`.ci/run`),
+which gave the same figure for every row, and the same as the run of e33234f for every row but power, whose bench
+stopped there (doc/design_failures.md). The converter
 benches (ramp, steps, linearity, calibration, power, residue and rescopy) and the comparator bench simulate the
 schematic blocks with junction areas and estimated wire loads, and the drawn subtraction core (coarse comparators
 and residue DAC) from its layout: Magic's extraction with parallel fingers merged and couplings under 0.5 fF
 grounded (layout/sim_netlist.tcl). The comparator bench times every comparator on its own X node of the converter,
 with the reference, the copy and the wire that the converter gives it. The stability and input mirror benches hold
-only schematic blocks, the stability bench with the converter's blocks around each loop. The model rows run the real-number model
+only schematic blocks, the stability bench with the converter's blocks around each loop. At tt and ff_cold the operating
+point of one opened loop (C2 just above its trip) is found only by ngspice's transient fallback, which the sign-off
+notes, and its margin (67.8 and 73.2 degrees) lies near that of C2 just below its trip (63.0 and 69.5 degrees). The model rows run the real-number model
 with parameters from block simulations at the same corner. The core's own row (`signoff run signoff/pq_core.toml`)
 is judged on Magic's extraction as it is. Rows that are not met are listed in `signoff/pending` with their reasons
 and recorded attempts.
@@ -183,12 +186,13 @@ The records outside CI write into doc/ and name the commit they ran on.
 `.ci/run` installs the Debian packages the build uses (Tcl, tcllib, make, rsync), checks that the EDA tools it
 calls are on the PATH (signoff, ngspice, Icarus, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD) and the flow's
 platform, and then runs `make test`, which prints the CPU time of the sign-off run. The project's budget is
-200 CPU-minutes on a busy machine, and it is not met. The clean-clone run of 9fa148e took 294.9 CPU-minutes (48 minutes
-on 8 cores), and one of 30be621 took 218 CPU-minutes (37 minutes) on an otherwise idle machine, and the same run took 292 CPU-minutes while other simulations shared the
+200 CPU-minutes on a busy machine, and it is not met. The clean-clone run of 9d67454 took 336.4 CPU-minutes (53 minutes
+on 8 cores), with the steps, linearity and ramp benches 14 to 21 % slower than in the run of 9fa148e (294.9 CPU-minutes,
+48 minutes) on the same circuit, and one of 30be621 took 218 CPU-minutes (37 minutes) on an otherwise idle machine, and the same run took 292 CPU-minutes while other simulations shared the
 cores, as did 303 for d0aedf3, because a busy machine stretches every process's CPU time. The steps bench (five
 runs of about 15 minutes), the linearity bench (32 runs of 1.5 to 2.5 minutes), the ramp bench (four runs of about
 8 minutes), the power bench (about 15 minutes) and the stability bench (four runs of about 4 minutes) take most of
-it, so a machine with 2 cores needs close to two hours. The figure of each run is printed by `make test`. The steps bench's cases run keeps the analog default trtol (ngspice lowers it to 1 when XSPICE
+it, so a machine with 2 cores needs two and a half to three hours, against the 120 minutes that CI may take there. The figure of each run is printed by `make test`. The steps bench's cases run keeps the analog default trtol (ngspice lowers it to 1 when XSPICE
 devices are present), and the static deck runs the start-up search as one transient with the trials back to back,
 as the converter does. Both gave the same trims, transitions and 10 MS/s codes at tt and ss_hot. At 40 MHz one
 conversion that was already wrong reads another wrong code (the count stays 66), and xtrtol=3 kept it as before. The noise bench has no

@@ -73,7 +73,8 @@ core" means that the converter ran with the drawn subtraction core from its layo
 schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds only schematic
 blocks. The model rows run the real-number model with parameters from block simulations at the same corner.
 
-The figures are those of the whole sign-off run of commit 9fa148e, unless the row names another run. Samples are
+The figures are those of the whole sign-off run of commit 9fa148e, which the run of 9d67454 repeated for every row, unless
+the row names another run. Samples are
 mismatch samples with fixed seeds. The limits are the specification's.
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | View |

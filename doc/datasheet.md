@@ -108,8 +108,8 @@ mismatch samples with fixed seeds. The limits are the specification's.
 The phase margin is taken with each comparator at its threshold. Off balance, with a comparator's input decided,
 the stability bench gives 45.8 to 46.1 degrees at ss_cold for the fine comparators 2 uA below their thresholds
 and 57.7 degrees for coarse comparator 1 with 64 uA in, the smallest of the four corners. Coarse comparator 3 with
-0 uA in keeps 132 degrees at ss_cold and 110 degrees at ff_cold (the same bench with that case added, outside the
-sign-off run).
+0 uA in keeps 132 degrees at ss_cold and 110 degrees at ff_cold (the same bench with that case added, on a copy of
+commit e33234f, outside the sign-off run).
 
 The rows below are the project's own, set to hold the blocks to their budgets in the plan.
 
